@@ -1,0 +1,40 @@
+# grove-cells build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+BUILD := build
+export GROVE_BUILD := $(BUILD)
+
+CELLS := tc_ring_p tc_ring_n tc_mirror_n tc_mirror_p
+LIBRARY := $(wildcard lib/*.tcl)
+
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+
+.PHONY: all layouts netlists test check clean
+all: layouts netlists
+
+include mk/xschem.mk
+
+layouts: $(GDS)
+
+# Draw one test cell, its GDS and LEF together
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/%.tcl $(LIBRARY)
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/magic
+	@echo "magic: drawing $*"
+	@$(MAGIC) cells/$*.tcl < /dev/null > $(BUILD)/magic/$*.log 2>&1 || { tail -20 $(BUILD)/magic/$*.log; exit 1; }
+	@grep -q "grove: wrote $*" $(BUILD)/magic/$*.log || { tail -20 $(BUILD)/magic/$*.log; exit 1; }
+
+test: all
+	tclsh tests/run.tcl
+
+check: test
+	signoff run signoff/csa.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan of the CSA was read for failures before design work began, and a second reading followed. This table keeps what each case was, how bad it is, what the project does about it and which test or run covers it. Where that part is not built yet, the row says so, and the issue that builds the part adds the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With 8 uA in M1, 0.1 % settling at 25 fC misses 150 ns at the hot corners, because slewing alone takes about 36 ns and a longer M1 lowers the feedback factor faster than it raises gm.
+     - high
+     - M1 gets 10 uA and the bias network 1.2 uA. The sizing splits the settling time into slewing and linear settling at 60 degrees of phase margin, picks M1 for the largest gm times feedback factor, sizes at the hot corners and stops when no size reaches the requirement.
+     - Not built yet. The sizing script's settling budget and a schematic step run at tt, tt_hot, fs_hot and ff_hot will cover it (pending rows sizing:size_csa and csa:spec:settling*).
+   * - R2
+     - The MIM edge term spreads small units by more than the 1.5 ratio that the 32 to 48 mV/fC window allows, so the gain leaves the window at the ff corners.
+     - high
+     - Cf is two large units of about 2.4 um, whose spread fits the window, and the sizing centres Cf including the in to out wiring near 25.6 fF.
+     - Not built yet. The sizing script's Cf check at both capacitor corners and charge_gain at the ss and ff corners will cover it (pending rows sizing:size_csa and csa:spec:charge_gain*).
+   * - R3
+     - Shortening M1 alone to 0.5 um hardly moves the static error, because the cascode M2 shields M1's output resistance, so the short_input fault may not fail.
+     - high
+     - Sizes follow the specification alone. The patch shortens M1, and M2 too where they share one L, and is tried at all corners. If it stays inside the limit, it is kept and its miss is listed with its figures.
+     - Not built yet. The short_input fault run at all corners will cover it (pending row faults:short_input).
+   * - R4
+     - A check for any closed tap ring around M1 passes when one of its two rings is removed, because the other still surrounds it.
+     - medium
+     - The layout check tests each ring by layer and net, the n-tap loop on vdd inside the well and the p-tap loop on vss outside it, and M1's well gets a tie of its own.
+     - Partly built. The ring loop count that the layout check will use is tested now (tests/layout_magic.test, a ring cut by one grid step reads as open). The layout check and the two no_guard_ring faults are not built yet (pending rows checks:layout_check and faults:no_guard_ring).
+   * - R5
+     - Mf carries picoamperes, so an rshunt of 1e12 ohm or the default gmin moves the quiescent output and the recovery slope.
+     - medium
+     - signoff/csa.toml sets gmin to 1e-15 and rshunt to 1e14.
+     - The options are set. The unit test that removing rshunt moves the quiescent out minus in by less than 1 mV waits for the CSA (pending row checks:rshunt).
+   * - R6
+     - Cf_eff read at zero VDS across Mf includes Mf's steep capacitance, so a tiny loop-gain error reads as a large static error, and a long Mf makes the 1 fC gain differ from the 25 fC gain.
+     - high
+     - Cf_eff is measured with out held 0.5 V below in, where Mf is saturated, and Mf is at most 4 um long.
+     - Not built yet. The step bench will compare the 1 fC and 25 fC gains and Cf_eff with a hand value (pending row csa-design:benches).
+   * - R7
+     - Through the loop probe, Mf's DC path makes the feedback factor 1 at DC, so the loop gain at very low frequency is far too high for the static-error comparison.
+     - medium
+     - The probe copy puts a very large inductor in series with Mf's moved terminal and reads the loop gain at 1 kHz.
+     - Not built yet. A probe unit case and the static error against 1/(1+T0) at tt will cover it (pending row checks:loop_probe).
+   * - S1
+     - The worst output headroom, slow and cold at 3.0 V with low capacitors, is never run with a charge. The specification's ss_cold_3v0 has high capacitors, so its swing is smaller, and the planned corner study runs only the supply bench.
+     - high
+     - The corner study runs the step bench at every crossing, ss at -20 C and 3.0 V with low capacitors and ss at 85 C with low capacitors among them. A miss there is mended and the crossing kept as a corner of the project's configuration.
+     - Not built yet (pending row study:corner_crossings).
+   * - S2
+     - A second mirror cell on ibias adds a second reference diode and halves the current of the first, and no generator draws a single transistor with its own source.
+     - high
+     - The mirror takes a list of output unit counts that share one reference. The single-transistor primitive is still to come.
+     - tests/mirror_sim.test simulates both cases at tt on the schematic netlists. Two 1 to 4 mirror cells on one 0.5 uA reference give about 2 times the reference each, and tc_mirror_p gives about 2 and 1 times from one reference. The single-transistor primitive is not built yet (pending row library:transistor).
+   * - S3
+     - If static_error_pct is the signed shortfall from Q/Cf_eff, a gain that is too high prints a negative error and passes the 0.5 % maximum.
+     - medium
+     - static_error_pct is the absolute deviation from Q/Cf_eff at each charge.
+     - Not built yet. The step bench's post script gets tests with steps just past the limit in both directions (pending row csa-design:benches).

@@ -1,0 +1,468 @@
+# Thick-oxide rules and drawing helpers
+
+namespace eval grove {
+    variable grid 0.005
+    variable flip 1
+    variable outlines {}
+
+    # Kit minimum sizes, um
+    variable device_min {
+        nfet_g5v0d10v5 {W 0.42 L 0.50}
+        pfet_g5v0d10v5 {W 0.42 L 0.50}
+    }
+
+    # Drawing rules, um. The well ring gap clears diff/tap.20, which keeps an n-tap in its well
+    # 0.76 um from a p-tap, and the strips leave 0.06 um between contact and gate.
+    variable rule {
+        strip           0.29
+        contact         0.17
+        contact_surround 0.06
+        tap_surround    0.12
+        endcap          0.13
+        poly_space      0.21
+        bar_gap         0.30
+        bar_height      0.33
+        li_extension    0.08
+        mcon            0.17
+        mcon_space      0.19
+        metal_width     0.32
+        metal_pitch     0.60
+        via             0.26
+        well_surround   0.33
+        ring_clearance  0.50
+        well_ring_gap   0.80
+    }
+}
+
+# Check the kit
+
+proc grove::kit_path {kit} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "kit: PDK_ROOT is not set"
+    }
+    set tech [file join $::env(PDK_ROOT) $kit libs.tech magic $kit.tech]
+    if {![file exists $tech]} {
+        error "kit: '$kit' is not under PDK_ROOT ($::env(PDK_ROOT))"
+    }
+    return $tech
+}
+
+# Check parameters
+
+proc grove::number {name value} {
+    if {![string is double -strict $value]} {
+        error "$name: '$value' is not a number"
+    }
+    return $value
+}
+
+proc grove::count {name value} {
+    if {![string is integer -strict $value]} {
+        error "$name: '$value' is not a whole number"
+    }
+    if {$value < 1} {
+        error "$name: $value must be 1 or more"
+    }
+    return $value
+}
+
+proc grove::on_grid {name value} {
+    variable grid
+    grove::number $name $value
+    set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$name: $value um is off the $grid um grid"
+    }
+    return [expr {int(round($steps))}]
+}
+
+proc grove::polarity {value} {
+    switch -- $value {
+        n { return nfet_g5v0d10v5 }
+        p { return pfet_g5v0d10v5 }
+        default { error "polarity: '$value' is neither n nor p" }
+    }
+}
+
+proc grove::check_device {polarity W L fingers} {
+    variable device_min
+    set device [grove::polarity $polarity]
+    grove::on_grid W $W
+    grove::on_grid L $L
+    grove::count fingers $fingers
+    set limit [dict get $device_min $device]
+    if {$W < [dict get $limit W] - 1e-9} {
+        error "W: $W um is below the [dict get $limit W] um minimum of $device"
+    }
+    if {$L < [dict get $limit L] - 1e-9} {
+        error "L: $L um is below the [dict get $limit L] um minimum of $device"
+    }
+    return $device
+}
+
+# Convert to internal units
+
+proc grove::units {um} {
+    variable grid
+    return [expr {int(round($um / $grid))}]
+}
+
+proc grove::rule {name} {
+    variable rule
+    return [grove::units [dict get $rule $name]]
+}
+
+# Name a cell after its parameters
+
+proc grove::cell_name {prefix args} {
+    set parts [list $prefix]
+    foreach value $args {
+        lappend parts [string map {. p - m " " _} $value]
+    }
+    return [join $parts _]
+}
+
+# Paint and label
+
+proc grove::set_box {x1 y1 x2 y2} {
+    variable flip
+    set lower [expr {min($flip * $y1, $flip * $y2)}]
+    set upper [expr {max($flip * $y1, $flip * $y2)}]
+    ::magic::box values ${x1}i ${lower}i ${x2}i ${upper}i
+}
+
+proc grove::paint {layer x1 y1 x2 y2} {
+    grove::set_box $x1 $y1 $x2 $y2
+    ::magic::paint $layer
+}
+
+proc grove::pin {name layer x1 y1 x2 y2} {
+    grove::set_box $x1 $y1 $x2 $y2
+    ::magic::label $name FreeSans 0.1um 0 0 0 c $layer
+    ::magic::port make
+    ::magic::port class inout
+    switch -- $name {
+        vdd { ::magic::port use power }
+        vss { ::magic::port use ground }
+        default { ::magic::port use analog }
+    }
+}
+
+# Check that Magic holds the kit of PDK
+
+proc grove::kit_check {} {
+    set kit sky130A
+    if {[info exists ::env(PDK)]} {
+        set kit $::env(PDK)
+    }
+    grove::kit_path $kit
+    if {[::magic::tech name] ne $kit} {
+        error "kit: Magic has loaded [::magic::tech name], not $kit"
+    }
+}
+
+# Start a new cell
+
+proc grove::new_cell {name} {
+    grove::kit_check
+    if {![::magic::cellname list exists $name]} {
+        ::magic::cellname create $name
+    }
+    ::magic::load $name
+    ::magic::box values 0 0 0 0
+    ::magic::select top cell
+    ::magic::erase *
+    ::magic::select clear
+}
+
+# Draw a contact square
+
+proc grove::contact {type x y} {
+    set half [expr {[grove::rule contact] / 2}]
+    grove::paint $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc grove::mcon {x y} {
+    set half [expr {[grove::rule mcon] / 2}]
+    grove::paint mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Draw a via1 between met1 and met2
+
+proc grove::via1 {x y} {
+    set half [expr {[grove::rule via] / 2}]
+    set pad [expr {$half + [grove::units 0.03]}]
+    grove::paint metal2 [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] [expr {$y + $pad}]
+    grove::paint via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Types of each polarity
+
+proc grove::types {polarity} {
+    if {$polarity eq "n"} {
+        return {diff mvndiff diff_contact mvndc tap mvpsd tap_contact mvpsc}
+    }
+    return {diff mvpdiff diff_contact mvpdc tap mvnsd tap_contact mvnsc}
+}
+
+# Assign the strips of a row
+
+proc grove::strips {gates} {
+    set roles {rail}
+    set source 1
+    set count [llength $gates]
+    for {set index 0} {$index < $count} {incr index} {
+        set left [lindex $gates $index]
+        set right [lindex $gates [expr {$index + 1}]]
+        if {$left eq "dummy" || $right eq "dummy"} {
+            lappend roles rail
+            set source 1
+            continue
+        }
+        set source [expr {!$source}]
+        if {$source} {
+            lappend roles rail
+        } elseif {$right ne "" && $right ne $left} {
+            error "row: gates $index and [expr {$index + 1}] of $left and $right would share a drain"
+        } else {
+            lappend roles $left
+        }
+    }
+    return $roles
+}
+
+# Draw a row of fingers on one diffusion
+
+proc grove::fet_row {polarity W L gates gate_bus drain_bus buses rail} {
+    variable flip
+    set flip [expr {$polarity eq "p" ? -1 : 1}]
+    set types [grove::types $polarity]
+    set roles [grove::strips $gates]
+    set width [grove::units $W]
+    set length [grove::units $L]
+    set strip [grove::rule strip]
+    set contact [grove::rule contact]
+    set surround [grove::rule contact_surround]
+    set extension [grove::rule li_extension]
+    set endcap [grove::rule endcap]
+    set bar_bottom [expr {$width + [grove::rule bar_gap]}]
+    set bar_top [expr {$bar_bottom + [grove::rule bar_height]}]
+    set bar_middle [expr {($bar_bottom + $bar_top) / 2}]
+    set pitch [grove::rule metal_pitch]
+    set metal [grove::rule metal_width]
+
+    # Place strips and gates
+    set x 0
+    set strip_x {}
+    set gate_x {}
+    foreach role $roles gate [concat $gates {{}}] {
+        lappend strip_x [list $x [expr {$x + $strip}]]
+        set x [expr {$x + $strip}]
+        if {$gate ne ""} {
+            lappend gate_x [list $x [expr {$x + $length}]]
+            set x [expr {$x + $length}]
+        }
+    }
+    set right $x
+
+    # Place the rail below and the buses above
+    set dummy_bottom [expr {-[grove::rule bar_gap] - [grove::rule bar_height]}]
+    set rail_top [expr {$dummy_bottom - [grove::rule poly_space]}]
+    set rail_bottom [expr {$rail_top - $metal}]
+    set bus_y {}
+    set y [expr {$bar_top + $pitch - $metal}]
+    foreach bus $buses {
+        dict set bus_y $bus [list $y [expr {$y + $metal}]]
+        set y [expr {$y + $pitch}]
+    }
+    set top [expr {$y - $pitch + $metal}]
+    set left_edge [expr {-$pitch}]
+    set right_edge [expr {$right + $pitch}]
+
+    # Paint diffusion and well
+    grove::paint [dict get $types diff] 0 0 $right $width
+    if {$polarity eq "p"} {
+        set well [grove::rule well_surround]
+        grove::paint nwell -$well -$well [expr {$right + $well}] [expr {$width + $well}]
+    }
+
+    # Paint gates
+    set first ""
+    set last ""
+    foreach span $gate_x gate $gates {
+        lassign $span x1 x2
+        if {$gate eq "dummy"} {
+            grove::paint poly $x1 $dummy_bottom $x2 [expr {$width + $endcap}]
+        } else {
+            grove::paint poly $x1 [expr {-$endcap}] $x2 $bar_bottom
+            if {$first eq ""} { set first $x1 }
+            set last $x2
+        }
+    }
+
+    # Paint the gate bar, over the end strips of a row without dummies
+    if {[lindex $gates 0] ne "dummy"} {
+        set first 0
+    }
+    if {[lindex $gates end] ne "dummy"} {
+        set last $right
+    }
+    if {$first ne ""} {
+        grove::paint poly $first $bar_bottom $last $bar_top
+    }
+
+    # Contact the strips
+    foreach span $strip_x role $roles {
+        lassign $span x1 x2
+        set middle [expr {($x1 + $x2) / 2}]
+        set c1 [expr {$middle - $contact / 2}]
+        set c2 [expr {$c1 + $contact}]
+        if {$role eq "rail"} {
+            set mcon_y [expr {($rail_bottom + $rail_top) / 2}]
+            grove::paint locali $c1 [expr {$mcon_y - $contact / 2}] $c2 [expr {$width - $surround + $extension}]
+        } else {
+            lassign [dict get $bus_y [dict get $drain_bus $role]] b1 b2
+            set mcon_y [expr {($b1 + $b2) / 2}]
+            grove::paint locali $c1 [expr {$surround - $extension}] $c2 [expr {$mcon_y + $contact / 2}]
+        }
+        grove::paint [dict get $types diff_contact] $c1 $surround $c2 [expr {$width - $surround}]
+        grove::mcon $middle $mcon_y
+    }
+
+    # Contact the dummy gates to the rail
+    foreach span $gate_x gate $gates {
+        if {$gate ne "dummy"} continue
+        lassign $span x1 x2
+        set middle [expr {($x1 + $x2) / 2}]
+        set pc_y [expr {$dummy_bottom + [grove::rule bar_height] / 2}]
+        grove::paint locali [expr {$middle - $contact / 2}] [expr {($rail_bottom + $rail_top) / 2}] \
+            [expr {$middle + $contact / 2}] [expr {$pc_y + $contact / 2 + $extension}]
+        grove::contact pc $middle $pc_y
+        grove::mcon $middle [expr {($rail_bottom + $rail_top) / 2}]
+    }
+
+    # Contact the gate bar over each source strip
+    foreach span $strip_x role $roles {
+        if {$role ne "rail"} continue
+        lassign $span x1 x2
+        set middle [expr {($x1 + $x2) / 2}]
+        if {$first eq "" || $x1 < $first || $x2 > $last} continue
+        lassign [dict get $bus_y $gate_bus] b1 b2
+        set mcon_y [expr {($b1 + $b2) / 2}]
+        grove::paint locali [expr {$middle - $contact / 2}] [expr {$bar_middle - $contact / 2 - $extension}] \
+            [expr {$middle + $contact / 2}] [expr {$mcon_y + $contact / 2}]
+        grove::contact pc $middle $bar_middle
+        grove::mcon $middle $mcon_y
+    }
+
+    # Paint rail and buses
+    grove::paint metal1 $left_edge $rail_bottom $right_edge $rail_top
+    grove::pin $rail metal1 $left_edge $rail_bottom [expr {$left_edge + $metal}] $rail_top
+    dict for {bus span} $bus_y {
+        lassign $span b1 b2
+        grove::paint metal1 $left_edge $b1 $right_edge $b2
+        grove::pin $bus metal1 $left_edge $b1 [expr {$left_edge + $metal}] $b2
+    }
+
+    # Report the outline in drawn coordinates
+    set outline [dict create left $left_edge right $right_edge \
+        bottom [grove::flipped $rail_bottom $top 0] top [grove::flipped $rail_bottom $top 1] \
+        diff [concat 0 [grove::flipped 0 $width 0] $right [grove::flipped 0 $width 1]] \
+        rail [grove::flipped $rail_bottom $rail_top] buses {}]
+    dict for {bus span} $bus_y {
+        dict set outline buses $bus [grove::flipped {*}$span]
+    }
+    set flip 1
+    return $outline
+}
+
+# Keep the outline of a drawn cell
+
+proc grove::remember {name outline} {
+    variable outlines
+    dict set outlines $name $outline
+}
+
+proc grove::outline {name} {
+    variable outlines
+    return [dict get $outlines $name]
+}
+
+# Order a span after flipping
+
+proc grove::flipped {y1 y2 {end ""}} {
+    variable flip
+    set span [lsort -integer [list [expr {$flip * $y1}] [expr {$flip * $y2}]]]
+    if {$end eq ""} {
+        return $span
+    }
+    return [lindex $span $end]
+}
+
+# Find the bounding box of a cell
+
+proc grove::bbox {name} {
+    set current [::magic::cellname list self]
+    ::magic::load $name
+    ::magic::select top cell
+    set box [::magic::box values]
+    ::magic::select clear
+    ::magic::load $current
+    return $box
+}
+
+# Place a cell with its origin at x y
+
+proc grove::place {name x y} {
+    lassign [grove::bbox $name] x1 y1
+    set x [expr {$x + $x1}]
+    set y [expr {$y + $y1}]
+    ::magic::box values ${x}i ${y}i ${x}i ${y}i
+    ::magic::getcell $name
+    ::magic::select clear
+}
+
+# Bring a met1 wire out to an edge on met2
+
+proc grove::exit_pin {name x y edge} {
+    set half [expr {[grove::rule via] / 2}]
+    grove::via1 $x $y
+    grove::paint metal2 [expr {$x - $half}] [expr {min($y, $edge)}] [expr {$x + $half}] [expr {max($y, $edge)}]
+    set inside [expr {$edge > $y ? $edge - 2 * $half : $edge + 2 * $half}]
+    grove::pin $name metal2 [expr {$x - $half}] [expr {min($inside, $edge)}] [expr {$x + $half}] [expr {max($inside, $edge)}]
+}
+
+# Draw one device as a row of fingers
+
+proc grove::fet_cell {polarity W L fingers} {
+    grove::check_device $polarity $W $L $fingers
+    set name [grove::cell_name fet_$polarity W$W L$L F$fingers]
+    if {[::magic::cellname list exists $name]} {
+        return $name
+    }
+    grove::new_cell $name
+    grove::remember $name [grove::fet_row $polarity $W $L [lrepeat $fingers m] g {m d} {g d} s]
+    return $name
+}
+
+# Write the GDS and LEF of a cell
+
+proc grove::write_views {name} {
+    set build build
+    if {[info exists ::env(GROVE_BUILD)]} {
+        set build $::env(GROVE_BUILD)
+    }
+    file mkdir [file join $build gds] [file join $build lef]
+    ::magic::load $name
+    ::magic::select top cell
+    ::magic::gds write [file join $build gds $name.gds]
+    ::magic::lef write [file join $build lef $name.lef]
+    puts "grove: wrote $name to $build"
+}
+
+# Box of an outline
+
+proc grove::outline_box {name} {
+    set outline [grove::outline $name]
+    return [list [dict get $outline left] [dict get $outline bottom] [dict get $outline right] [dict get $outline top]]
+}

@@ -1,0 +1,24 @@
+# Netlists from xschem
+
+XSCHEM ?= xschem
+XSCHEM_RC ?= $(PDK_ROOT)/$(or $(PDK),sky130A)/libs.tech/xschem/xschemrc
+XSCHEM_DIR := $(CURDIR)/xschem
+XSCHEM_NETLIST_DIR := build/netlist
+XSCHEM_CELLS := tc_ring_p tc_ring_n tc_mirror_n tc_mirror_p
+XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_NETLIST_DIR)/%.spice)
+
+# Keep undo in memory and open no wave-viewer port so that parallel runs stay apart
+XSCHEM_TCL := set undo_type memory; set bespice_listen_port {}; set top_is_subckt 1; \
+	append XSCHEM_LIBRARY_PATH :$(XSCHEM_DIR)
+
+.PHONY: netlists
+netlists: $(XSCHEM_NETLISTS)
+
+# Netlist one test cell
+$(XSCHEM_NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
+	@test -f "$(XSCHEM_RC)" || { echo "xschem: no xschemrc at '$(XSCHEM_RC)', check PDK_ROOT" >&2; exit 1; }
+	@mkdir -p $(HOME)/.xschem $(@D)
+	@echo "xschem: netlisting $*"
+	@$(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) --tcl '$(XSCHEM_TCL)' \
+		-o $(abspath $(@D)) -N $(@F) -l $(@D)/$*.log $< >/dev/null 2>&1 \
+		|| { cat $(@D)/$*.log >&2; rm -f $@; exit 1; }

@@ -1,0 +1,77 @@
+# Mirror currents in ngspice
+
+source [file join [file dirname [info script]] setup.tcl]
+puts "mirror: simulating mirror currents on the schematic netlists"
+
+# Read named figures from ngspice output
+proc figures {text names} {
+    set found {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
+            error "figures: ngspice printed no $name"
+        }
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "figures: $name = '$value' is not a number"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Run one deck of tests/cases in its own folder
+proc simulate {deck names} {
+    global root
+    set folder [file join $root build simulations [file rootname $deck]]
+    file mkdir $folder
+    set channel [open [file join $root tests cases $deck]]
+    set text [read $channel]
+    close $channel
+    set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) build/ [file join $root build]/] $text]
+    set channel [open [file join $folder $deck] w]
+    puts $channel $text
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    cd $here
+    if {$status} {
+        error "simulate: ngspice failed on $deck: [lrange [split $output \n] end-5 end]"
+    }
+    return [figures $output $names]
+}
+
+test figures-read {figures are read by name} -body {
+    figures "x\niout1 = 1.5e-06\n" iout1
+} -result {iout1 1.5e-06}
+test figures-missing {a missing figure fails} -body {
+    refused {figures "iout2 = 1e-6\n" iout1} "figures: ngspice printed no iout1"
+} -result refused
+test figures-garbled {a garbled figure fails} -body {
+    refused {figures "iout1 = 1.0e-6x\n" iout1} "figures: * is not a number"
+} -result refused
+test figures-nan {a figure of nan fails} -body {
+    refused {figures "iout1 = nan\n" iout1} "figures: * is not a number"
+} -result refused
+
+# Two outputs of one mirror carry 2 and 1 times the 0.5 uA reference
+test mirror-outputs {each output of a shared reference carries its ratio} -body {
+    set result [simulate mirror_outputs.sp {iout1 iout2}]
+    set ratio1 [expr {[dict get $result iout1] / 0.5e-6}]
+    set ratio2 [expr {[dict get $result iout2] / 0.5e-6}]
+    puts "mirror: out1 [format %.3f $ratio1] and out2 [format %.3f $ratio2] times the reference"
+    list [expr {abs($ratio1 - 2) < 0.2}] [expr {abs($ratio2 - 1) < 0.1}]
+} -result {1 1}
+
+# Two mirror cells on one reference each take half of it, so a 1 to 4 cell gives 2
+test two-mirrors {a second mirror cell on the reference halves the first one's output} -body {
+    set result [simulate two_mirrors.sp {iout1 iout2}]
+    set ratio1 [expr {-[dict get $result iout1] / 0.5e-6}]
+    set ratio2 [expr {-[dict get $result iout2] / 0.5e-6}]
+    puts "mirror: two cells give [format %.3f $ratio1] and [format %.3f $ratio2] times the reference"
+    list [expr {abs($ratio1 - 2) < 0.2}] [expr {abs($ratio2 - 2) < 0.2}]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,39 @@
+# Common test set-up
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {pass error}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+source [file join $root lib tech.tcl]
+source [file join $root lib mirror.tcl]
+source [file join $root lib guardring.tcl]
+source [file join $root checks ring_loops.tcl]
+
+# Match an error message
+proc refused {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "accepted"
+    }
+    if {[string match $pattern $message]} {
+        return "refused"
+    }
+    return "refused with '$message'"
+}
+
+# Centroid of each device in an order
+proc centroids {order} {
+    set sums {}
+    set counts {}
+    foreach device $order position [lsearch -all $order *] {
+        dict incr counts $device
+        dict incr sums $device $position
+    }
+    set result {}
+    foreach device [lsort [dict keys $counts]] {
+        lappend result $device [expr {double([dict get $sums $device]) / [dict get $counts $device]}]
+    }
+    return $result
+}

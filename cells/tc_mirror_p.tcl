@@ -16,9 +16,7 @@ lassign [grove::ring_around p $well_ring 1 1 [grove::rule well_ring_gap]] left b
 set band [grove::ring_band 1]
 
 # Tie the rail to the well ring
-lassign [dict get $outline rail] r1 r2
-grove::paint metal1 [expr {[dict get $outline left] - $clearance}] $r1 [dict get $outline left] $r2
-grove::paint metal1 [dict get $outline right] $r1 [expr {[dict get $outline right] + $clearance}] $r2
+grove::tie_rail $mirror $clearance
 
 # Bring the outputs out
 lassign [dict get $outline diff] x1 y1 x2 y2

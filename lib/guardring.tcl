@@ -138,3 +138,14 @@ proc grove::ring_around {type box fingers mult clearance} {
     return [list [expr {$x1 - $clearance - $outer}] [expr {$y1 - $clearance - $outer}] \
         [expr {$x2 + $clearance + $outer}] [expr {$y2 + $clearance + $outer}]]
 }
+
+# Join a primitive's rail to the ring around it
+
+proc grove::tie_rail {name clearance} {
+    set outline [grove::outline $name]
+    lassign [dict get $outline rail] bottom top
+    set left [dict get $outline left]
+    set right [dict get $outline right]
+    grove::paint metal1 [expr {$left - $clearance}] $bottom $left $top
+    grove::paint metal1 $right $bottom [expr {$right + $clearance}] $top
+}

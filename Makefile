@@ -16,7 +16,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all layouts netlists test check clean
+.PHONY: all layouts netlists test test-extracted check clean
 all: layouts netlists
 
 include mk/xschem.mk
@@ -35,6 +35,11 @@ test: all
 
 check: test
 	signoff run signoff/csa.toml
+	$(MAKE) --no-print-directory test-extracted
+
+# Run the tests that read signoff's extracted netlists
+test-extracted:
+	tclsh tests/run.tcl extracted
 
 clean:
 	rm -rf $(BUILD)

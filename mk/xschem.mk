@@ -4,8 +4,7 @@ XSCHEM ?= xschem
 XSCHEM_RC ?= $(PDK_ROOT)/$(or $(PDK),sky130A)/libs.tech/xschem/xschemrc
 XSCHEM_DIR := $(CURDIR)/xschem
 XSCHEM_NETLIST_DIR := build/netlist
-XSCHEM_CELLS := tc_ring_p tc_ring_n tc_mirror_n tc_mirror_p
-XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_NETLIST_DIR)/%.spice)
+XSCHEM_NETLISTS := $(CELLS:%=$(XSCHEM_NETLIST_DIR)/%.spice)
 
 # Keep undo in memory and open no wave-viewer port so that parallel runs stay apart
 XSCHEM_TCL := set undo_type memory; set bespice_listen_port {}; set top_is_subckt 1; \

@@ -5,6 +5,12 @@ set root [file dirname $here]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
 set magicrc [file join $pdk_root $pdk libs.tech magic $pdk.magicrc]
+set stage [expr {$argc > 0 ? [lindex $argv 0] : "unit"}]
+set tally [file join $root build tests unit.count]
+if {$stage ni {unit extracted}} {
+    puts "tests: unknown stage '$stage', give unit or extracted"
+    exit 1
+}
 
 # Read the listed misses
 set misses {}
@@ -38,7 +44,18 @@ set missed 0
 set broken {}
 set unlisted {}
 cd $root
+
+# Pick the files of this stage
+# Files named *_extracted.test read what signoff extracted, so they run after it.
+set paths {}
 foreach path [lsort [glob -directory $here *.test]] {
+    set late [string match *_extracted.test $path]
+    if {$late == ($stage eq "extracted")} {
+        lappend paths $path
+    }
+}
+
+foreach path $paths {
     set file [file tail $path]
     puts "tests: running $file"
     flush stdout
@@ -74,6 +91,27 @@ foreach path [lsort [glob -directory $here *.test]] {
         puts "  $file ran no test"
     }
     puts "tests: $file done, $count cases"
+}
+
+# Add the unit stage to the extracted one, so the last line counts both
+if {$stage eq "unit"} {
+    file mkdir [file dirname $tally]
+    set channel [open $tally w]
+    puts $channel [list $passed $failed $missed]
+    close $channel
+} elseif {[catch {open $tally} channel]} {
+    lappend broken "the unit stage's count ($tally)"
+} else {
+    set earlier [read -nonewline $channel]
+    close $channel
+    if {[llength $earlier] != 3 || ![string is integer -strict [join $earlier ""]]} {
+        lappend broken "the unit stage's count, which reads '$earlier'"
+    } else {
+        puts "tests: adding the unit stage's [lindex $earlier 0] passed and [lindex $earlier 1] failed"
+        incr passed [lindex $earlier 0]
+        incr failed [lindex $earlier 1]
+        incr missed [lindex $earlier 2]
+    }
 }
 
 # Report

@@ -7,9 +7,9 @@ configure -verbose {pass error}
 set root [file dirname [file dirname [file normalize [info script]]]]
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
-source [file join $root lib tech.tcl]
-source [file join $root lib mirror.tcl]
-source [file join $root lib guardring.tcl]
+foreach library [lsort [glob [file join $root lib *.tcl]]] {
+    source $library
+}
 source [file join $root checks ring_loops.tcl]
 
 # Match an error message

@@ -55,4 +55,4 @@ Each cell is drawn by cells/CELL.tcl and has a schematic xschem/CELL.sch. Ports 
 
 ## Tests
 
-`make test` runs tests/run.tcl, which runs every tests/*.test file, those named *_magic.test inside Magic. It prints each failure and ends with a line of the form `N passed, N failed`. A case listed in tests/misses still counts as failed but does not fail the run.
+`make test` runs tests/run.tcl, which runs every tests/*.test file, those named *_magic.test inside Magic. Files named *_extracted.test read the netlists that signoff extracted into build/signoff/csa/netlists/, so `make check` runs them after the sign-off with `make test-extracted`, whose last line counts both stages. Each stage prints each failure and ends with a line of the form `N passed, N failed`. A case listed in tests/misses still counts as failed but does not fail the run.

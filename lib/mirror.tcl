@@ -95,22 +95,24 @@ proc grove::mirror {polarity W L fingers mult} {
         }
     }
 
-    # Lay the fingers out in order
+    # Lay the units out in order
     set plan [grove::mirror_order [concat 1 $mult]]
-    set per_slot [expr {$fingers / [dict get $plan split]}]
-    set gates {dummy}
-    foreach slot [dict get $plan order] {
-        lappend gates {*}[lrepeat $per_slot [lindex $devices $slot]]
-    }
-    lappend gates dummy
-
-    # Draw the row
-    set rail [expr {$polarity eq "n" ? "vss" : "vdd"}]
+    set slots {}
+    set gates {}
     set drains {}
+    foreach slot [dict get $plan order] {
+        lappend slots [lindex $devices $slot]
+    }
     foreach device $devices {
+        dict set gates $device ref
         dict set drains $device $device
     }
+    set rail [expr {$polarity eq "n" ? "vss" : "vdd"}]
+    set per_slot [expr {$fingers / [dict get $plan split]}]
+    set row [grove::unit_row $slots $per_slot $L $gates $drains $rail]
+
+    # Draw the row
     grove::new_cell $name
-    grove::remember $name [grove::fet_row $polarity $W $L $gates ref $drains $devices $rail]
+    grove::remember $name [grove::fet_row $polarity $W [list $row] $devices $rail]
     return $name
 }

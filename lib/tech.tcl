@@ -31,6 +31,7 @@ namespace eval grove {
         well_surround   0.33
         ring_clearance  0.50
         well_ring_gap   0.80
+        diff_break      0.30
     }
 }
 
@@ -205,72 +206,94 @@ proc grove::types {polarity} {
     return {diff mvpdiff diff_contact mvpdc tap mvnsd tap_contact mvnsc}
 }
 
-# Assign the strips of a row
+# Build a row of units that begin and end on the rail, a dummy at each end
 
-proc grove::strips {gates} {
-    set roles {rail}
-    set source 1
-    set count [llength $gates]
-    for {set index 0} {$index < $count} {incr index} {
-        set left [lindex $gates $index]
-        set right [lindex $gates [expr {$index + 1}]]
-        if {$left eq "dummy" || $right eq "dummy"} {
-            lappend roles rail
-            set source 1
-            continue
-        }
-        set source [expr {!$source}]
-        if {$source} {
-            lappend roles rail
-        } elseif {$right ne "" && $right ne $left} {
-            error "row: gates $index and [expr {$index + 1}] of $left and $right would share a drain"
-        } else {
-            lappend roles $left
+proc grove::unit_row {slots fingers L gates drains rail} {
+    set row [list $rail [list $rail $L] $rail]
+    foreach slot $slots {
+        for {set finger 1} {$finger <= $fingers} {incr finger} {
+            lappend row [list [dict get $gates $slot] $L]
+            lappend row [expr {$finger % 2 ? [dict get $drains $slot] : $rail}]
         }
     }
-    return $roles
+    lappend row [list $rail $L] $rail
+    return $row
 }
 
-# Draw a row of fingers on one diffusion
+# Build a row of fingers from source to drain and back
 
-proc grove::fet_row {polarity W L gates gate_bus drain_bus buses rail} {
+proc grove::finger_row {count L gate source drain} {
+    set row [list $source]
+    for {set finger 1} {$finger <= $count} {incr finger} {
+        lappend row [list $gate $L] [expr {$finger % 2 ? $drain : $source}]
+    }
+    return $row
+}
+
+# Draw a row of fingers
+# Each segment is one diffusion, its strip nets alternating with gates of the form {net L}.
+# A strip or gate on the rail net goes down to the rail, any other goes up to its bus.
+
+proc grove::fet_row {polarity W segments buses rail} {
     variable flip
-    set flip [expr {$polarity eq "p" ? -1 : 1}]
     set types [grove::types $polarity]
-    set roles [grove::strips $gates]
     set width [grove::units $W]
-    set length [grove::units $L]
     set strip [grove::rule strip]
     set contact [grove::rule contact]
     set surround [grove::rule contact_surround]
     set extension [grove::rule li_extension]
     set endcap [grove::rule endcap]
-    set bar_bottom [expr {$width + [grove::rule bar_gap]}]
-    set bar_top [expr {$bar_bottom + [grove::rule bar_height]}]
-    set bar_middle [expr {($bar_bottom + $bar_top) / 2}]
+    set head_bottom [expr {$width + [grove::rule bar_gap]}]
+    set head_top [expr {$head_bottom + [grove::rule bar_height]}]
     set pitch [grove::rule metal_pitch]
     set metal [grove::rule metal_width]
 
-    # Place strips and gates
-    set x 0
-    set strip_x {}
-    set gate_x {}
-    foreach role $roles gate [concat $gates {{}}] {
-        lappend strip_x [list $x [expr {$x + $strip}]]
-        set x [expr {$x + $strip}]
-        if {$gate ne ""} {
-            lappend gate_x [list $x [expr {$x + $length}]]
-            set x [expr {$x + $length}]
+    # Check that every net reaches the rail or a bus
+    foreach segment $segments {
+        if {[llength $segment] < 3 || [llength $segment] % 2 == 0} {
+            error "row: '$segment' does not run strip, gate, strip"
         }
+        foreach {net gate} $segment {
+            foreach name [list $net [lindex $gate 0]] {
+                if {$name ne "" && $name ne $rail && $name ni $buses} {
+                    error "row: net '$name' is neither the rail nor a bus"
+                }
+            }
+        }
+    }
+    set flip [expr {$polarity eq "p" ? -1 : 1}]
+
+    # Place strips and gates, with a break between diffusions
+    set x 0
+    set strip_spans {}
+    set gate_spans {}
+    set diff_spans {}
+    foreach segment $segments {
+        if {[llength $diff_spans]} {
+            incr x [grove::rule diff_break]
+        }
+        set start $x
+        foreach {net gate} $segment {
+            lappend strip_spans [list $x [expr {$x + $strip}] $net]
+            incr x $strip
+            if {$gate ne ""} {
+                lassign $gate gate_net length
+                set length [grove::units $length]
+                lappend gate_spans [list $x [expr {$x + $length}] $gate_net]
+                incr x $length
+            }
+        }
+        lappend diff_spans [list $start $x]
     }
     set right $x
 
     # Place the rail below and the buses above
-    set dummy_bottom [expr {-[grove::rule bar_gap] - [grove::rule bar_height]}]
-    set rail_top [expr {$dummy_bottom - [grove::rule poly_space]}]
+    set foot_bottom [expr {-[grove::rule bar_gap] - [grove::rule bar_height]}]
+    set rail_top [expr {$foot_bottom - [grove::rule poly_space]}]
     set rail_bottom [expr {$rail_top - $metal}]
+    set rail_middle [expr {($rail_bottom + $rail_top) / 2}]
     set bus_y {}
-    set y [expr {$bar_top + $pitch - $metal}]
+    set y [expr {$head_top + $pitch - $metal}]
     foreach bus $buses {
         dict set bus_y $bus [list $y [expr {$y + $metal}]]
         set y [expr {$y + $pitch}]
@@ -279,79 +302,53 @@ proc grove::fet_row {polarity W L gates gate_bus drain_bus buses rail} {
     set left_edge [expr {-$pitch}]
     set right_edge [expr {$right + $pitch}]
 
-    # Paint diffusion and well
-    grove::paint [dict get $types diff] 0 0 $right $width
+    # Paint diffusions and well
+    foreach span $diff_spans {
+        lassign $span x1 x2
+        grove::paint [dict get $types diff] $x1 0 $x2 $width
+    }
     if {$polarity eq "p"} {
         set well [grove::rule well_surround]
         grove::paint nwell -$well -$well [expr {$right + $well}] [expr {$width + $well}]
     }
 
-    # Paint gates
-    set first ""
-    set last ""
-    foreach span $gate_x gate $gates {
-        lassign $span x1 x2
-        if {$gate eq "dummy"} {
-            grove::paint poly $x1 $dummy_bottom $x2 [expr {$width + $endcap}]
-        } else {
-            grove::paint poly $x1 [expr {-$endcap}] $x2 $bar_bottom
-            if {$first eq ""} { set first $x1 }
-            set last $x2
-        }
-    }
-
-    # Paint the gate bar, over the end strips of a row without dummies
-    if {[lindex $gates 0] ne "dummy"} {
-        set first 0
-    }
-    if {[lindex $gates end] ne "dummy"} {
-        set last $right
-    }
-    if {$first ne ""} {
-        grove::paint poly $first $bar_bottom $last $bar_top
-    }
-
-    # Contact the strips
-    foreach span $strip_x role $roles {
-        lassign $span x1 x2
+    # Paint each gate and contact it to the rail or its bus
+    foreach span $gate_spans {
+        lassign $span x1 x2 net
         set middle [expr {($x1 + $x2) / 2}]
         set c1 [expr {$middle - $contact / 2}]
         set c2 [expr {$c1 + $contact}]
-        if {$role eq "rail"} {
-            set mcon_y [expr {($rail_bottom + $rail_top) / 2}]
+        if {$net eq $rail} {
+            set pc_y [expr {$foot_bottom + [grove::rule bar_height] / 2}]
+            set mcon_y $rail_middle
+            grove::paint poly $x1 $foot_bottom $x2 [expr {$width + $endcap}]
+            grove::paint locali $c1 [expr {$mcon_y - $contact / 2}] $c2 [expr {$pc_y + $contact / 2 + $extension}]
+        } else {
+            set pc_y [expr {($head_bottom + $head_top) / 2}]
+            lassign [dict get $bus_y $net] b1 b2
+            set mcon_y [expr {($b1 + $b2) / 2}]
+            grove::paint poly $x1 [expr {-$endcap}] $x2 $head_top
+            grove::paint locali $c1 [expr {$pc_y - $contact / 2 - $extension}] $c2 [expr {$mcon_y + $contact / 2}]
+        }
+        grove::contact pc $middle $pc_y
+        grove::mcon $middle $mcon_y
+    }
+
+    # Contact each strip to the rail or its bus
+    foreach span $strip_spans {
+        lassign $span x1 x2 net
+        set middle [expr {($x1 + $x2) / 2}]
+        set c1 [expr {$middle - $contact / 2}]
+        set c2 [expr {$c1 + $contact}]
+        if {$net eq $rail} {
+            set mcon_y $rail_middle
             grove::paint locali $c1 [expr {$mcon_y - $contact / 2}] $c2 [expr {$width - $surround + $extension}]
         } else {
-            lassign [dict get $bus_y [dict get $drain_bus $role]] b1 b2
+            lassign [dict get $bus_y $net] b1 b2
             set mcon_y [expr {($b1 + $b2) / 2}]
             grove::paint locali $c1 [expr {$surround - $extension}] $c2 [expr {$mcon_y + $contact / 2}]
         }
         grove::paint [dict get $types diff_contact] $c1 $surround $c2 [expr {$width - $surround}]
-        grove::mcon $middle $mcon_y
-    }
-
-    # Contact the dummy gates to the rail
-    foreach span $gate_x gate $gates {
-        if {$gate ne "dummy"} continue
-        lassign $span x1 x2
-        set middle [expr {($x1 + $x2) / 2}]
-        set pc_y [expr {$dummy_bottom + [grove::rule bar_height] / 2}]
-        grove::paint locali [expr {$middle - $contact / 2}] [expr {($rail_bottom + $rail_top) / 2}] \
-            [expr {$middle + $contact / 2}] [expr {$pc_y + $contact / 2 + $extension}]
-        grove::contact pc $middle $pc_y
-        grove::mcon $middle [expr {($rail_bottom + $rail_top) / 2}]
-    }
-
-    # Contact the gate bar over each source strip
-    foreach span $strip_x role $roles {
-        if {$role ne "rail"} continue
-        lassign $span x1 x2
-        set middle [expr {($x1 + $x2) / 2}]
-        if {$first eq "" || $x1 < $first || $x2 > $last} continue
-        lassign [dict get $bus_y $gate_bus] b1 b2
-        set mcon_y [expr {($b1 + $b2) / 2}]
-        grove::paint locali [expr {$middle - $contact / 2}] [expr {$bar_middle - $contact / 2 - $extension}] \
-            [expr {$middle + $contact / 2}] [expr {$mcon_y + $contact / 2}]
-        grove::contact pc $middle $bar_middle
         grove::mcon $middle $mcon_y
     }
 
@@ -441,7 +438,8 @@ proc grove::fet_cell {polarity W L fingers} {
         return $name
     }
     grove::new_cell $name
-    grove::remember $name [grove::fet_row $polarity $W $L [lrepeat $fingers m] g {m d} {g d} s]
+    set row [grove::finger_row $fingers $L g s d]
+    grove::remember $name [grove::fet_row $polarity $W [list $row] {g d} s]
     return $name
 }
 

@@ -85,19 +85,21 @@ proc grove::polarity {value} {
     }
 }
 
-proc grove::check_device {polarity W L fingers} {
+proc grove::check_size {name value kind device} {
     variable device_min
+    grove::on_grid $name $value
+    set minimum [dict get $device_min $device $kind]
+    if {$value < $minimum - 1e-9} {
+        error "$name: $value um is below the $minimum um minimum of $device"
+    }
+    return $value
+}
+
+proc grove::check_device {polarity W L fingers} {
     set device [grove::polarity $polarity]
-    grove::on_grid W $W
-    grove::on_grid L $L
+    grove::check_size W $W W $device
+    grove::check_size L $L L $device
     grove::count fingers $fingers
-    set limit [dict get $device_min $device]
-    if {$W < [dict get $limit W] - 1e-9} {
-        error "W: $W um is below the [dict get $limit W] um minimum of $device"
-    }
-    if {$L < [dict get $limit L] - 1e-9} {
-        error "L: $L um is below the [dict get $limit L] um minimum of $device"
-    }
     return $device
 }
 

@@ -1,0 +1,35 @@
+# Single transistor with free terminals
+
+source [file join [file dirname [info script]] tech.tcl]
+
+# Check the transistor parameters
+
+proc grove::transistor_check {polarity W L fingers mult} {
+    set device [grove::check_device $polarity $W $L $fingers]
+    grove::count mult $mult
+    return $device
+}
+
+# Lay the device out between two dummies on their own diffusions
+# A dummy sharing the device's end strip would join b to s, or to d for an odd count, and LVS keeps
+# such a device, so each dummy stands apart with its gate and both sides on b, and LVS drops it.
+
+proc grove::transistor_row {fingers mult L} {
+    set dummy [list b [list b $L] b]
+    set device [grove::finger_row [expr {$fingers * $mult}] $L g s d]
+    return [list $dummy $device $dummy]
+}
+
+# Draw the transistor
+
+proc grove::transistor {polarity W L fingers mult} {
+    grove::transistor_check $polarity $W $L $fingers $mult
+    set name [grove::cell_name transistor_$polarity W$W L$L F$fingers M$mult]
+    if {[::magic::cellname list exists $name]} {
+        return $name
+    }
+    set segments [grove::transistor_row $fingers $mult $L]
+    grove::new_cell $name
+    grove::remember $name [grove::fet_row $polarity $W $segments {g s d} b]
+    return $name
+}

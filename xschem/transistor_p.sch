@@ -1,0 +1,22 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 20 30 20 80 {lab=d}
+N -20 0 -80 0 {lab=g}
+N 20 -30 20 -80 {lab=s}
+N 20 0 80 0 {lab=b}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1
+W=\{W*nf\}
+L=\{L\}
+nf=\{nf\}
+mult=\{mult\}
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {ipin.sym} -80 0 0 0 {name=p1 lab=g}
+C {iopin.sym} 20 80 0 0 {name=p2 lab=d}
+C {iopin.sym} 20 -80 0 0 {name=p3 lab=s}
+C {iopin.sym} 80 0 0 0 {name=p4 lab=b}

@@ -39,17 +39,49 @@ test ring-n-cut {an n-tap ring cut by one grid step is open} -body {
     loops $cell n
 } -result 0
 
-# Count the extracted transistors of a cell
-proc transistors {cell} {
+# Extract a cell and read its device lines
+proc extracted {cell} {
     global scratch
     load $cell
     save [file join $scratch $cell]
     extract no all
     extract all
     set channel [open [file join $scratch $cell.ext]]
-    set count [regexp -all -line {^device } [read $channel]]
+    set text [read $channel]
     close $channel
-    return $count
+    return $text
+}
+
+# Count the extracted transistors of a cell
+proc transistors {cell} {
+    return [regexp -all -line {^device } [extracted $cell]]
+}
+
+# Count the extracted transistors of each gate length, in um
+proc gate_lengths {cell} {
+    set text [extracted $cell]
+    if {![regexp -line {^scale \S+ \S+ (\S+)$} $text -> scale]} {
+        error "gate_lengths: $cell.ext has no scale line"
+    }
+    set lengths {}
+    foreach {line length} [regexp -all -inline -line {^device .* l=(\d+) .*$} $text] {
+        dict incr lengths [format %.3f [expr {$length * $scale * 1e-8}]]
+    }
+    return [lsort -stride 2 -real $lengths]
+}
+
+# List the gate and diffusion nets of each extracted transistor
+proc device_nets {cell} {
+    set devices {}
+    foreach line [regexp -all -inline -line {^device .*$} [extracted $cell]] {
+        set nets {}
+        foreach {quoted net} [regexp -all -inline {"([^"]*)"} $line] {
+            lappend nets $net
+        }
+        lassign $nets body gate first second
+        lappend devices [list $gate {*}[lsort [list $first $second]]]
+    }
+    return [lsort $devices]
 }
 
 for {set mult 1} {$mult <= 8} {incr mult} {
@@ -60,6 +92,42 @@ for {set mult 1} {$mult <= 8} {incr mult} {
 test mirror-draw-outputs {a mirror with two outputs draws every finger} -body {
     transistors [grove::mirror p 1 1 4 {2 1}]
 } -result [expr {4 * 4 + 2}]
+
+puts "layout: drawing pairs, cascodes and transistors"
+foreach {polarity fingers mult} {n 2 2 p 4 1 n 4 {1 3} p 2 {4 2}} {
+    set counts [grove::pair_counts $mult]
+    test pair-draw-$polarity-$fingers-[join $mult -] "a pair of $fingers fingers and mult $mult draws every finger and two dummies" -body {
+        transistors [grove::diffpair $polarity 0.5 0.5 $fingers $mult]
+    } -result [expr {$fingers * ([lindex $counts 0] + [lindex $counts 1]) + 2}]
+}
+test pair-dummies-shorted {a pair's end dummies are shorted to the source} -body {
+    set devices [device_nets [grove::diffpair n 1 1 2 2]]
+    llength [lsearch -all -exact $devices {s s s}]
+} -result 2
+
+foreach {polarity fingers mult} {n 2 1 p 4 2 n 3 2 p 1 4} {
+    test cascode-draw-$polarity-$fingers-$mult "a cascode of $fingers fingers and mult $mult draws both devices and two dummies" -body {
+        transistors [grove::cascode $polarity 1 0.5 $fingers $mult 1]
+    } -result [expr {2 * $fingers * $mult + 2}]
+}
+test cascode-lengths {a cascode draws its lower device and dummies at L and its upper device at Lc} -body {
+    gate_lengths [grove::cascode p 5 0.5 4 2 1.5]
+} -result {0.500 10 1.500 8}
+test cascode-lengths-default {a cascode without Lc draws every gate at L} -body {
+    gate_lengths [grove::cascode n 2 0.8 2 1]
+} -result {0.800 6}
+
+foreach {polarity W L fingers mult} {p 0.42 4 1 1 n 0.42 0.5 1 1 n 1 1 3 1 p 2 1 2 3} {
+    test transistor-draw-$polarity-$fingers-$mult "a transistor of $fingers fingers and mult $mult draws every finger and two dummies" -body {
+        transistors [grove::transistor $polarity $W $L $fingers $mult]
+    } -result [expr {$fingers * $mult + 2}]
+}
+test transistor-dummies-one {a one-finger transistor's dummies are shorted to b} -body {
+    device_nets [grove::transistor p 0.42 4 1 1]
+} -result {{b b b} {b b b} {g d s}}
+test transistor-dummies-odd {a three-finger transistor's dummies are shorted to b} -body {
+    device_nets [grove::transistor n 1 1 3 1]
+} -result {{b b b} {b b b} {g d s} {g d s} {g d s}}
 
 test kit-magic-absent {drawing under a kit name not on this machine is refused} -body {
     set saved $::env(PDK)

@@ -89,4 +89,127 @@ test ring-garbled {a word for the opening is refused} -body {
     refused {grove::guardring_check p four 4 1 1} "W: 'four' is not a number"
 } -result refused
 
+# Differential pair parameters
+test diffpair-w-below {a pair W one grid step below the minimum is refused} -body {
+    refused {grove::diffpair_check n 0.415 1 2 2} "W: *below*"
+} -result refused
+test diffpair-l-below {a pair L one grid step below the minimum is refused} -body {
+    refused {grove::diffpair_check p 1 0.495 2 2} "L: *below*"
+} -result refused
+test diffpair-w-grid {a pair W off the grid is refused} -body {
+    refused {grove::diffpair_check n 2.0025 1 2 2} "W: *off the*grid"
+} -result refused
+test diffpair-fingers-zero {a pair of zero fingers is refused} -body {
+    refused {grove::diffpair_check n 2 1 0 2} "fingers: *"
+} -result refused
+test diffpair-fingers-odd {a pair of odd fingers is refused} -body {
+    refused {grove::diffpair_check n 2 1 3 2} "fingers: 3 must be even*"
+} -result refused
+test diffpair-fingers-half {equal odd counts need fingers in fours} -body {
+    refused {grove::diffpair_check n 2 1 2 1} "fingers: 2 must be a multiple of 4*"
+} -result refused
+test diffpair-fingers-half-unequal {two unequal odd counts need fingers in fours} -body {
+    refused {grove::diffpair_check n 2 1 2 {1 3}} "fingers: 2 must be a multiple of 4*"
+} -result refused
+test diffpair-fingers-half-taken {fingers in fours take half units} -body {
+    grove::diffpair_check n 2 1 4 {3 1}
+} -result nfet_g5v0d10v5
+test diffpair-whole-taken {even counts take two fingers} -body {
+    grove::diffpair_check p 2 1 2 {2 4}
+} -result pfet_g5v0d10v5
+test diffpair-mult-zero {a pair of zero units is refused} -body {
+    refused {grove::diffpair_check n 2 1 2 0} "mult: *"
+} -result refused
+test diffpair-mult-second-zero {a second device of zero units is refused} -body {
+    refused {grove::diffpair_check n 2 1 2 {2 0}} "mult: *"
+} -result refused
+test diffpair-mult-negative {a negative unit count is refused} -body {
+    refused {grove::diffpair_check n 2 1 2 -2} "mult: *"
+} -result refused
+test diffpair-mult-garbled {a word for mult is refused} -body {
+    refused {grove::diffpair_check n 2 1 2 two} "mult: *"
+} -result refused
+test diffpair-mult-three {three unit counts are refused} -body {
+    refused {grove::diffpair_check n 2 1 2 {2 2 2}} "mult: *"
+} -result refused
+test diffpair-garbled-l {a word for L is refused} -body {
+    refused {grove::diffpair_check n 2 long 2 2} "L: 'long' is not a number"
+} -result refused
+test diffpair-polarity {a pair of unknown polarity is refused} -body {
+    refused {grove::diffpair_check x 2 1 2 2} "polarity: *"
+} -result refused
+
+# Cascode parameters
+test cascode-w-below {a cascode W one grid step below the minimum is refused} -body {
+    refused {grove::cascode_check p 0.415 0.5 4 2 1.5} "W: *below*"
+} -result refused
+test cascode-l-below {a cascode L one grid step below the minimum is refused} -body {
+    refused {grove::cascode_check p 5 0.495 4 2 1.5} "L: *below*"
+} -result refused
+test cascode-lc-below {an Lc one grid step below the minimum is refused} -body {
+    refused {grove::cascode_check p 5 0.5 4 2 0.495} "Lc: *below*"
+} -result refused
+test cascode-lc-min {an Lc at the minimum is taken} -body {
+    grove::cascode_check n 5 1 4 2 0.5
+} -result nfet_g5v0d10v5
+test cascode-lc-grid {an Lc off the grid is refused} -body {
+    refused {grove::cascode_check p 5 0.5 4 2 1.5025} "Lc: *off the*grid"
+} -result refused
+test cascode-lc-garbled {a word for Lc is refused} -body {
+    refused {grove::cascode_check p 5 0.5 4 2 long} "Lc: 'long' is not a number"
+} -result refused
+test cascode-fingers-zero {a cascode of zero fingers is refused} -body {
+    refused {grove::cascode_check n 5 0.5 0 2 1.5} "fingers: *"
+} -result refused
+test cascode-mult-zero {a cascode of zero units is refused} -body {
+    refused {grove::cascode_check n 5 0.5 4 0 1.5} "mult: *"
+} -result refused
+test cascode-mult-negative {a cascode of negative units is refused} -body {
+    refused {grove::cascode_check n 5 0.5 4 -1 1.5} "mult: *"
+} -result refused
+test cascode-mult-garbled {a word for the cascode mult is refused} -body {
+    refused {grove::cascode_check n 5 0.5 4 two 1.5} "mult: 'two' is not a whole number"
+} -result refused
+test cascode-odd-total {an odd total of fingers is refused} -body {
+    refused {grove::cascode_check n 5 0.5 3 1 1.5} "fingers: *odd total*"
+} -result refused
+test cascode-even-total {odd fingers of an even mult are taken} -body {
+    grove::cascode_check n 5 0.5 3 2 1.5
+} -result nfet_g5v0d10v5
+test cascode-polarity {a cascode of unknown polarity is refused} -body {
+    refused {grove::cascode_check np 5 0.5 4 2 1.5} "polarity: *"
+} -result refused
+
+# Transistor parameters
+test transistor-one {one finger of one unit is taken} -body {
+    grove::transistor_check p 0.42 4 1 1
+} -result pfet_g5v0d10v5
+test transistor-w-below {a transistor W one grid step below the minimum is refused} -body {
+    refused {grove::transistor_check p 0.415 4 1 1} "W: *below*"
+} -result refused
+test transistor-l-below {a transistor L one grid step below the minimum is refused} -body {
+    refused {grove::transistor_check n 0.42 0.495 1 1} "L: *below*"
+} -result refused
+test transistor-l-grid {a transistor L off the grid is refused} -body {
+    refused {grove::transistor_check n 0.42 4.0001 1 1} "L: *off the*grid"
+} -result refused
+test transistor-fingers-zero {a transistor of zero fingers is refused} -body {
+    refused {grove::transistor_check n 1 1 0 1} "fingers: *"
+} -result refused
+test transistor-mult-zero {a transistor of zero units is refused} -body {
+    refused {grove::transistor_check n 1 1 1 0} "mult: *"
+} -result refused
+test transistor-mult-negative {a transistor of negative units is refused} -body {
+    refused {grove::transistor_check n 1 1 1 -3} "mult: *"
+} -result refused
+test transistor-mult-garbled {a word for the transistor mult is refused} -body {
+    refused {grove::transistor_check n 1 1 1 one} "mult: 'one' is not a whole number"
+} -result refused
+test transistor-garbled-w {a word for the transistor W is refused} -body {
+    refused {grove::transistor_check n narrow 1 1 1} "W: 'narrow' is not a number"
+} -result refused
+test transistor-polarity {a transistor of unknown polarity is refused} -body {
+    refused {grove::transistor_check P 1 1 1 1} "polarity: *"
+} -result refused
+
 cleanupTests

@@ -33,7 +33,7 @@ proc grove::cascode {polarity W L fingers mult {Lc ""}} {
     }
     grove::cascode_check $polarity $W $L $fingers $mult $Lc
     set name [grove::cell_name cascode_$polarity W$W L$L Lc$Lc F$fingers M$mult]
-    if {[::magic::cellname list exists $name]} {
+    if {[grove::exists $name]} {
         return $name
     }
     set row [grove::cascode_row $fingers $mult $L $Lc]

@@ -67,7 +67,7 @@ proc grove::pair_row {fingers L mult} {
 proc grove::diffpair {polarity W L fingers mult} {
     grove::diffpair_check $polarity $W $L $fingers $mult
     set name [grove::cell_name diffpair_$polarity W$W L$L F$fingers M[join $mult x]]
-    if {[::magic::cellname list exists $name]} {
+    if {[grove::exists $name]} {
         return $name
     }
     set row [grove::pair_row $fingers $L $mult]

@@ -51,7 +51,7 @@ proc grove::ring_sides {layer x1 y1 x2 y2 band} {
 proc grove::guardring {type W L fingers mult} {
     grove::guardring_check $type $W $L $fingers $mult
     set name [grove::cell_name ring_$type W$W L$L F$fingers M$mult]
-    if {[::magic::cellname list exists $name]} {
+    if {[grove::exists $name]} {
         return $name
     }
     grove::new_cell $name

@@ -81,7 +81,7 @@ proc grove::mirror_check {polarity W L fingers mult} {
 proc grove::mirror {polarity W L fingers mult} {
     grove::mirror_check $polarity $W $L $fingers $mult
     set name [grove::cell_name mirror_$polarity W$W L$L F$fingers M[join $mult x]]
-    if {[::magic::cellname list exists $name]} {
+    if {[grove::exists $name]} {
         return $name
     }
 

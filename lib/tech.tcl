@@ -164,11 +164,18 @@ proc grove::kit_check {} {
     }
 }
 
+# Tell whether Magic holds a cell
+# Compare with 0, because Magic answers with the cell's name rather than 1 when it exists.
+
+proc grove::exists {name} {
+    return [expr {[::magic::cellname list exists $name] ne "0"}]
+}
+
 # Start a new cell
 
 proc grove::new_cell {name} {
     grove::kit_check
-    if {![::magic::cellname list exists $name]} {
+    if {![grove::exists $name]} {
         ::magic::cellname create $name
     }
     ::magic::load $name
@@ -436,7 +443,7 @@ proc grove::exit_pin {name x y edge} {
 proc grove::fet_cell {polarity W L fingers} {
     grove::check_device $polarity $W $L $fingers
     set name [grove::cell_name fet_$polarity W$W L$L F$fingers]
-    if {[::magic::cellname list exists $name]} {
+    if {[grove::exists $name]} {
         return $name
     }
     grove::new_cell $name

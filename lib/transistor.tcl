@@ -25,7 +25,7 @@ proc grove::transistor_row {fingers mult L} {
 proc grove::transistor {polarity W L fingers mult} {
     grove::transistor_check $polarity $W $L $fingers $mult
     set name [grove::cell_name transistor_$polarity W$W L$L F$fingers M$mult]
-    if {[::magic::cellname list exists $name]} {
+    if {[grove::exists $name]} {
         return $name
     }
     set segments [grove::transistor_row $fingers $mult $L]

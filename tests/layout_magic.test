@@ -40,10 +40,11 @@ test ring-n-cut {an n-tap ring cut by one grid step is open} -body {
 } -result 0
 
 # Extract a cell and read its device lines
+# Set the extraction folder, because a cell extracted twice is written to the working folder.
 proc extracted {cell} {
     global scratch
     load $cell
-    save [file join $scratch $cell]
+    extract path $scratch
     extract no all
     extract all
     set channel [open [file join $scratch $cell.ext]]
@@ -128,6 +129,11 @@ test transistor-dummies-one {a one-finger transistor's dummies are shorted to b}
 test transistor-dummies-odd {a three-finger transistor's dummies are shorted to b} -body {
     device_nets [grove::transistor n 1 1 3 1]
 } -result {{b b b} {b b b} {g d s} {g d s} {g d s}}
+
+test draw-again {a second call with the same sizes returns the drawn cell} -body {
+    set first [grove::mirror n 0.5 0.5 4 1]
+    expr {[grove::mirror n 0.5 0.5 4 1] eq $first}
+} -result 1
 
 test kit-magic-absent {drawing under a kit name not on this machine is refused} -body {
     set saved $::env(PDK)

@@ -55,8 +55,8 @@ The plan of the CSA was read for failures before design work began, and a second
    * - S2
      - A second mirror cell on ibias adds a second reference diode and halves the current of the first, and no generator draws a single transistor with its own source.
      - high
-     - The mirror takes a list of output unit counts that share one reference. The single-transistor primitive is still to come.
-     - tests/mirror_sim.test simulates both cases at tt on the schematic netlists. Two 1 to 4 mirror cells on one 0.5 uA reference give about 2 times the reference each, and tc_mirror_p gives about 2 and 1 times from one reference. The single-transistor primitive is not built yet (pending row library:transistor).
+     - The mirror takes a list of output unit counts that share one reference. grove::transistor draws a single transistor with free gate, drain, source and body.
+     - tests/mirror_sim.test simulates both cases at tt on the schematic netlists. Two 1 to 4 mirror cells on one 0.5 uA reference give about 2 times the reference each, and tc_mirror_p gives about 2 and 1 times from one reference. tests/layout_magic.test counts the transistor's drawn devices and checks that its end dummies are shorted to b, and tc_transistor passes signoff's LVS.
    * - S3
      - If static_error_pct is the signed shortfall from Q/Cf_eff, a gain that is too high prints a negative error and passes the 0.5 % maximum.
      - medium

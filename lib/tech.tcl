@@ -20,8 +20,8 @@ namespace eval grove {
         tap_surround    0.12
         endcap          0.13
         poly_space      0.21
-        bar_gap         0.30
-        bar_height      0.33
+        head_gap        0.30
+        head_height     0.33
         li_extension    0.08
         mcon            0.17
         mcon_space      0.19
@@ -252,8 +252,8 @@ proc grove::fet_row {polarity W segments buses rail} {
     set surround [grove::rule contact_surround]
     set extension [grove::rule li_extension]
     set endcap [grove::rule endcap]
-    set head_bottom [expr {$width + [grove::rule bar_gap]}]
-    set head_top [expr {$head_bottom + [grove::rule bar_height]}]
+    set head_bottom [expr {$width + [grove::rule head_gap]}]
+    set head_top [expr {$head_bottom + [grove::rule head_height]}]
     set pitch [grove::rule metal_pitch]
     set metal [grove::rule metal_width]
 
@@ -297,7 +297,7 @@ proc grove::fet_row {polarity W segments buses rail} {
     set right $x
 
     # Place the rail below and the buses above
-    set foot_bottom [expr {-[grove::rule bar_gap] - [grove::rule bar_height]}]
+    set foot_bottom [expr {-[grove::rule head_gap] - [grove::rule head_height]}]
     set rail_top [expr {$foot_bottom - [grove::rule poly_space]}]
     set rail_bottom [expr {$rail_top - $metal}]
     set rail_middle [expr {($rail_bottom + $rail_top) / 2}]
@@ -328,7 +328,7 @@ proc grove::fet_row {polarity W segments buses rail} {
         set c1 [expr {$middle - $contact / 2}]
         set c2 [expr {$c1 + $contact}]
         if {$net eq $rail} {
-            set pc_y [expr {$foot_bottom + [grove::rule bar_height] / 2}]
+            set pc_y [expr {$foot_bottom + [grove::rule head_height] / 2}]
             set mcon_y $rail_middle
             grove::paint poly $x1 $foot_bottom $x2 [expr {$width + $endcap}]
             grove::paint locali $c1 [expr {$mcon_y - $contact / 2}] $c2 [expr {$pc_y + $contact / 2 + $extension}]

@@ -89,6 +89,20 @@ test ring-garbled {a word for the opening is refused} -body {
     refused {grove::guardring_check p four 4 1 1} "W: 'four' is not a number"
 } -result refused
 
+# Row nets
+test row-even {a diffusion that ends on a gate is refused} -body {
+    refused {grove::fet_row n 1 {{s {g 1} d {g 1}}} {g d} s} "row: * does not run strip, gate, strip"
+} -result refused
+test row-strip-only {a diffusion of one strip is refused} -body {
+    refused {grove::fet_row n 1 {{s {g 1} d} s} {g d} s} "row: 's' does not run strip, gate, strip"
+} -result refused
+test row-strip-net {a strip on a net without a bus is refused} -body {
+    refused {grove::fet_row n 1 {{s {g 1} d}} {g} s} "row: net 'd' is neither the rail nor a bus"
+} -result refused
+test row-gate-net {a gate on a net without a bus is refused} -body {
+    refused {grove::fet_row p 1 {{s {x 1} d}} {g d} s} "row: net 'x' is neither the rail nor a bus"
+} -result refused
+
 # Differential pair parameters
 test diffpair-w-below {a pair W one grid step below the minimum is refused} -body {
     refused {grove::diffpair_check n 0.415 1 2 2} "W: *below*"

@@ -89,4 +89,110 @@ test ring-garbled {a word for the opening is refused} -body {
     refused {grove::guardring_check p four 4 1 1} "W: 'four' is not a number"
 } -result refused
 
+# MIM array parameters
+test mim-plate-min {the minimum plate is capm.1 of Magic's tech file} -body {
+    grove::mim_plate_min
+} -result 1.0
+test mim-w-min {a plate at the minimum is taken} -body {
+    grove::mimarray_check 1.0 1.0 1 1
+} -result cap_mim_m3_1
+test mim-w-below {a plate W one grid step below the minimum is refused} -body {
+    refused {grove::mimarray_check 0.995 2.4 2 1} "W: 0.995 um is below the 1.0 um minimum*"
+} -result refused
+test mim-l-below {a plate L one grid step below the minimum is refused} -body {
+    refused {grove::mimarray_check 2.4 0.995 2 1} "L: 0.995 um is below the 1.0 um minimum*"
+} -result refused
+test mim-w-grid {a plate W off the 5 nm grid is refused} -body {
+    refused {grove::mimarray_check 2.4025 2.4 2 1} "W: *off the*grid"
+} -result refused
+test mim-l-grid {a plate L off the 5 nm grid is refused} -body {
+    refused {grove::mimarray_check 2.4 2.4025 2 1} "L: *off the*grid"
+} -result refused
+test mim-fingers-zero {zero columns are refused} -body {
+    refused {grove::mimarray_check 2.4 2.4 0 1} "fingers: 0 must be 1 or more"
+} -result refused
+test mim-fingers-negative {negative columns are refused} -body {
+    refused {grove::mimarray_check 2.4 2.4 -1 1} "fingers: -1 must be 1 or more"
+} -result refused
+test mim-mult-zero {zero rows are refused} -body {
+    refused {grove::mimarray_check 2.4 2.4 2 0} "mult: 0 must be 1 or more"
+} -result refused
+test mim-mult-negative {negative rows are refused} -body {
+    refused {grove::mimarray_check 2.4 2.4 2 -3} "mult: -3 must be 1 or more"
+} -result refused
+test mim-garbled-w {a word for W is refused} -body {
+    refused {grove::mimarray_check wide 2.4 2 1} "W: 'wide' is not a number"
+} -result refused
+test mim-garbled-l {a number with a unit for L is refused} -body {
+    refused {grove::mimarray_check 2.4 2.4um 2 1} "L: '2.4um' is not a number"
+} -result refused
+test mim-garbled-fingers {a word for fingers is refused} -body {
+    refused {grove::mimarray_check 2.4 2.4 two 1} "fingers: 'two' is not a whole number"
+} -result refused
+test mim-garbled-mult {a fraction of a row is refused} -body {
+    refused {grove::mimarray_check 2.4 2.4 2 1.5} "mult: '1.5' is not a whole number"
+} -result refused
+
+# Minimum plate from a tech file
+set tech_head "cifoutput\nstyle gdsii\n scalefactor 10 nanometers\nend\n\ndrc\n scalefactor 10\n"
+test mim-rule-read {the capm.1 width is read in um} -body {
+    grove::mim_plate_rule "$tech_head# MiM CAP\n width *mimcap 1000 \"MiM cap width < %d (capm.1)\"\n" test
+} -result 1.0
+test mim-rule-no-section {a tech file without a MiM CAP section fails} -body {
+    refused {grove::mim_plate_rule "$tech_head width *mimcap 1000 \"(capm.1)\"\n" test} "kit: no 'MiM CAP' section*"
+} -result refused
+test mim-rule-no-width {a MiM CAP section without capm.1 fails} -body {
+    refused {grove::mim_plate_rule "$tech_head# MiM CAP\n spacing *mimcap *mimcap 840 \"(capm.2a)\"\n" test} "kit: no capm.1 width rule*"
+} -result refused
+test mim-rule-garbled {a garbled capm.1 width fails} -body {
+    refused {grove::mim_plate_rule "$tech_head# MiM CAP\n width *mimcap 1k0 \"MiM cap width < %d (capm.1)\"\n" test} "kit: the capm.1 width '1k0'*"
+} -result refused
+test mim-rule-no-scale {a tech file without the drc scalefactor fails} -body {
+    refused {grove::mim_plate_rule "cifoutput\n scalefactor 10 nanometers\ndrc\n# MiM CAP\n width *mimcap 1000 \"(capm.1)\"\n" test} "kit: no drc scalefactor*"
+} -result refused
+
+# Dummy ring
+test mim-dummies-1x1 {one unit has eight dummies} -body {
+    grove::mimarray_dummies 1 1
+} -result 8
+test mim-dummies-2x1 {two columns in one row have ten dummies} -body {
+    grove::mimarray_dummies 2 1
+} -result 10
+test mim-dummies-1x2 {one column of two rows has ten dummies} -body {
+    grove::mimarray_dummies 1 2
+} -result 10
+test mim-dummies-4x3 {four columns by three rows have eighteen dummies} -body {
+    grove::mimarray_dummies 4 3
+} -result 18
+test mim-units-active {the active units fill the inside of the ring} -body {
+    set active {}
+    foreach unit [grove::mimarray_units 3 2] {
+        if {[lindex $unit 2] eq "active"} {
+            lappend active [lrange $unit 0 1]
+        }
+    }
+    set active
+} -result {{1 1} {2 1} {3 1} {1 2} {2 2} {3 2}}
+test mim-dummies-garbled {a garbled column count is refused} -body {
+    refused {grove::mimarray_dummies x 1} "fingers: 'x' is not a whole number"
+} -result refused
+
+# Spines and facing
+test mim-spine-gaps {odd gaps up to the last active column carry spines} -body {
+    set gaps {}
+    for {set gap 0} {$gap <= 5} {incr gap} {
+        lappend gaps [grove::mimarray_spine_gap $gap 4]
+    }
+    set gaps
+} -result {0 1 0 1 0 0}
+test mim-spine-odd {an odd last column faces a spine of its own} -body {
+    grove::mimarray_spine_gap 3 3
+} -result 1
+test mim-facing-active {active columns face their spines in pairs} -body {
+    lmap column {1 2 3 4} {grove::mimarray_facing $column 1 4 1}
+} -result {east west east west}
+test mim-facing-dummy-row {dummy row units face away from the spines} -body {
+    lmap column {0 1 2 3 4 5} {grove::mimarray_facing $column 0 4 1}
+} -result {west west east west east east}
+
 cleanupTests

@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD := build
 export GROVE_BUILD := $(BUILD)
 
-CELLS := tc_ring_p tc_ring_n tc_mirror_n tc_mirror_p
+CELLS := tc_ring_p tc_ring_n tc_mirror_n tc_mirror_p tc_mimarray
 LIBRARY := $(wildcard lib/*.tcl)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)

@@ -1,0 +1,29 @@
+# MIM array test cell, two units
+
+source [file join [file dirname [info script]] .. lib mimarray.tcl]
+source [file join [file dirname [info script]] .. lib guardring.tcl]
+
+# Draw the array
+set array [grove::mimarray 2.4 2.4 2 1]
+set outline [grove::outline $array]
+
+# Ring the array
+grove::new_cell tc_mimarray
+grove::place $array 0 0
+lassign [grove::ring_around p [grove::outline_box $array] 1 1 [grove::rule ring_clearance]] left bottom right top
+set band [grove::ring_band 1]
+
+# Bring the top plates out over the ring on metal4
+lassign [dict get $outline exit] x1 x2
+set width [expr {$x2 - $x1}]
+grove::paint metal4 $x1 [dict get $outline top] $x2 $top
+grove::pin top metal4 $x1 [expr {$top - $width}] $x2 $top
+
+# Bring the bottom plates out over the ring on metal3
+lassign [dict get $outline rail] x1 x2
+set width [expr {$x2 - $x1}]
+grove::paint metal3 $x1 $bottom $x2 [dict get $outline bottom]
+grove::pin bottom metal3 $x1 $bottom $x2 [expr {$bottom + $width}]
+grove::pin vss metal1 $left $bottom [expr {$left + $band}] [expr {$bottom + $band}]
+
+grove::write_views tc_mimarray

@@ -77,6 +77,8 @@ foreach path $paths {
             }
         } elseif {[regexp {^---- |^==== Contents|^---- Result|^---- Test generated error} $line]} {
             puts "  $line"
+        } elseif {[regexp {^[a-z_]+: } $line]} {
+            puts "  $line"
         }
     }
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {

@@ -2,7 +2,7 @@
 
 grove-cells is a library of layout primitives for the SKY130 thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1 at a 3.3 V supply. A charge-sensitive amplifier (CSA) built only from these primitives proves the library. Magic Tcl generators draw every layout from source, xschem netlists every schematic, and the `signoff` command judges the result against the specification in signoff/csa.limits.toml.
 
-This release holds two primitives, the guard ring and the current mirror, and their four test cells. The parts still to come are listed in signoff/pending.
+This release holds three primitives, the guard ring, the current mirror and the MIM capacitor array, and their five test cells. The parts still to come are listed in signoff/pending.
 
 ## Set-up
 
@@ -35,10 +35,27 @@ Each generator is a Tcl proc that draws a new Magic cell named after its paramet
 |---|---|---|
 | Guard ring | `grove::guardring type W L fingers mult` | a closed tap loop around a W by L opening, fingers contact rows across, mult concentric rings joined on met1; type p ties to vss, type n ties to vdd and fills its n-well |
 | Current mirror | `grove::mirror polarity W L fingers mult` | a reference unit and outputs of mult units in one common-centroid row, each unit fingers fingers of W by L, with a dummy at each end tied to the source rail |
+| MIM array | `grove::mimarray W L fingers mult` | fingers columns by mult rows of cap_mim_m3_1 units with W by L um plates, inside a ring of dummy units, bottom plates on met3 and top plates on met4 |
 
 A mirror's mult is a list with one unit count for each output, so all outputs share one reference diode. Ports are `ref`, `out` (or `out1`, `out2` and so on), and the rail `vss` or `vdd`. Units begin and end on the shared source, so fingers must be even. Where two devices have odd unit counts, the order splits every unit in two, and fingers must then be a multiple of 4.
 
 Inside a primitive you find li and met1. The source rail is a horizontal met1 line at the bottom (NMOS) or top (PMOS), and the gate and drain buses are met1 lines on the other side, each labelled at its left end. Between primitives, route met2 vertically and met3 horizontally.
+
+## MIM array
+
+The MIM array has the ports `top` on met4 and `bottom` on met3, and nothing else runs over it. A plate must be at least 1.0 um on each side, the width rule capm.1, which the generator reads from Magic's tech file of the kit.
+
+| Part | Layout |
+|---|---|
+| Unit | a mimcap plate of W by L inside its own met3 bottom plate, 0.14 um larger on each side |
+| Bottom plates | 1.2 um apart, joined by met3 straps across the gaps and to a met3 rail at each side of the array |
+| Top plates | a two-cut contact at the middle of one side edge, with a met4 riser to a spine |
+| Spines | met4 lines in a 3.3 um gap between each pair of active columns, from the gap below the first active row up through the top dummy row, joined above it |
+| Dummies | a ring one unit wide, each tying its top plate through a via3 to the met3 strap beside it |
+
+Active columns face each other in pairs across their spine, so every active unit has the same neighbours and wiring, mirrored for the west one of a pair. An odd last column has a spine of its own. With 2.4 um plates the unit pitch is 3.88 um up the array and 3.88 um or 5.98 um across it, the larger across a spine. `top` leaves at the upper end of the middle spine and `bottom` at the foot of the left rail.
+
+Each dummy has both plates on `bottom`, so the LVS drops it as a shorted device. `grove::mimarray_dummies fingers mult` gives the count that the ring draws, which is 2 (fingers + mult) + 4. The spines keep 1.5 um from the bottom plates to hold down the wiring between the plates.
 
 lib/tech.tcl holds the rules and drawing helpers that the generators share, among them `grove::fet_row`, which draws a row of fingers on one diffusion.
 
@@ -50,9 +67,20 @@ lib/tech.tcl holds the rules and drawing helpers that the generators share, amon
 | tc_ring_n | PMOS, 2 fingers of 2/1 um, in an n-tap ring, inside a p-tap ring | d g s vdd vss |
 | tc_mirror_n | NMOS mirror 1 to 4, units of 2 fingers of 2/2 um, in a p-tap ring | ref out vss |
 | tc_mirror_p | PMOS mirror 1 to 2 and 1, units of 4 fingers of 2/2 um, in an n-tap ring inside a p-tap ring | ref out1 out2 vdd vss |
+| tc_mimarray | MIM array of 2 by 1 units of 2.4 by 2.4 um, in a p-tap ring | top bottom vss |
 
-Each cell is drawn by cells/CELL.tcl and has a schematic xschem/CELL.sch. Ports are labelled on met2 at the cell edge, and the substrate tie `vss` on the outer ring's met1. The committed LEF views in lef/ must equal the ones that `make` writes into build/lef/.
+Each cell is drawn by cells/CELL.tcl and has a schematic xschem/CELL.sch. Ports are labelled on met2 at the cell edge, and the substrate tie `vss` on the outer ring's met1. tc_mimarray is the exception, with `top` on met4 and `bottom` on met3 at the cell edge, carried over the ring. The committed LEF views in lef/ must equal the ones that `make` writes into build/lef/.
 
 ## Tests
 
-`make test` runs tests/run.tcl, which runs every tests/*.test file, those named *_magic.test inside Magic. It prints each failure and ends with a line of the form `N passed, N failed`. A case listed in tests/misses still counts as failed but does not fail the run.
+`make test` runs tests/run.tcl, which runs every tests/*.test file, those named *_magic.test inside Magic. It prints each failure and the lines that the tests print, and ends with a line of the form `N passed, N failed`. A case listed in tests/misses still counts as failed but does not fail the run.
+
+Files named *_extracted.test read the netlists that the sign-off extracts, so `make check` runs them after it with `make test-extracted`. tests/mim_extracted.test simulates the extracted tc_mimarray at tt in ngspice and compares the capacitance between `top` and `bottom` with a hand calculation from the kit's terms, C = ca (W + dw)(L + dw) for each unit. It passes within 5 %.
+
+| Part of the capacitance | Value |
+|---|---|
+| Area, ca W L for two units | 23.040 fF |
+| Perimeter, the rest of the hand calculation | 2.970 fF |
+| Hand total | 26.010 fF |
+| Simulated | 26.534 fF |
+| Wiring, simulated minus the devices | 0.524 fF, or 2.02 % |

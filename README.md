@@ -41,6 +41,8 @@ A mirror's mult is a list with one unit count for each output, so all outputs sh
 
 Inside a primitive you find li and met1. The source rail is a horizontal met1 line at the bottom (NMOS) or top (PMOS), and the gate and drain buses are met1 lines on the other side, each labelled at its left end. Between primitives, route met2 vertically and met3 horizontally.
 
+lib/tech.tcl holds the rules and drawing helpers that the generators share, among them `grove::fet_row`, which draws a row of fingers on one diffusion.
+
 ## MIM array
 
 The MIM array has the ports `top` on met4 and `bottom` on met3, and nothing else runs over it. A plate must be at least 1.0 um on each side, the width rule capm.1, which the generator reads from Magic's tech file of the kit.
@@ -48,7 +50,7 @@ The MIM array has the ports `top` on met4 and `bottom` on met3, and nothing else
 | Part | Layout |
 |---|---|
 | Unit | a mimcap plate of W by L inside its own met3 bottom plate, 0.14 um larger on each side |
-| Bottom plates | 1.2 um apart, joined by met3 straps across the gaps and to a met3 rail at each side of the array |
+| Bottom plates | 1.2 um apart, joined on met3 across the gaps between rows and between columns, but not under a spine, and to a met3 rail at each side of the array |
 | Top plates | a two-cut contact at the middle of one side edge, with a met4 riser to a spine |
 | Spines | met4 lines in a 3.3 um gap between each pair of active columns, from the gap below the first active row up through the top dummy row, joined above it |
 | Dummies | a ring one unit wide, each tying its top plate through a via3 to the met3 strap beside it |
@@ -56,8 +58,6 @@ The MIM array has the ports `top` on met4 and `bottom` on met3, and nothing else
 Active columns face each other in pairs across their spine, so every active unit has the same neighbours and wiring, mirrored for the west one of a pair. An odd last column has a spine of its own. With 2.4 um plates the unit pitch is 3.88 um up the array and 3.88 um or 5.98 um across it, the larger across a spine. `top` leaves at the upper end of the middle spine and `bottom` at the foot of the left rail.
 
 Each dummy has both plates on `bottom`, so the LVS drops it as a shorted device. `grove::mimarray_dummies fingers mult` gives the count that the ring draws, which is 2 (fingers + mult) + 4. The spines keep 1.5 um from the bottom plates to hold down the wiring between the plates.
-
-lib/tech.tcl holds the rules and drawing helpers that the generators share, among them `grove::fet_row`, which draws a row of fingers on one diffusion.
 
 ## Test cells
 

@@ -152,7 +152,7 @@ proc grove::via3 {x y} {
 proc grove::mimarray {W L fingers mult} {
     grove::mimarray_check $W $L $fingers $mult
     set name [grove::cell_name mimarray W$W L$L F$fingers M$mult]
-    if {[::magic::cellname list exists $name]} {
+    if {[grove::exists $name]} {
         return $name
     }
     grove::new_cell $name

@@ -175,6 +175,11 @@ test mim-same-cut {a strap cut beside one unit is found} -body {
     odd_units $cell
 } -result {{3 2}}
 
+test mim-draw-again {a second call with the same sizes returns the drawn array} -body {
+    set first [grove::mimarray 2 2 1 1]
+    expr {[grove::mimarray 2 2 1 1] eq $first}
+} -result 1
+
 test mim-kit-absent {drawing an array under a kit name not on this machine is refused} -body {
     set saved $::env(PDK)
     set ::env(PDK) nokit

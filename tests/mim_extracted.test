@@ -95,6 +95,16 @@ proc extracted_units {path} {
     return $devices
 }
 
+# Refuse a netlist extracted before the layout was last drawn
+proc fresh {path layout} {
+    read_text $path "extracted netlist"
+    read_text $layout "layout"
+    if {[file mtime $path] < [file mtime $layout]} {
+        error "mim: $path is older than $layout, so run signoff again"
+    }
+    return $path
+}
+
 # Run the AC deck on a netlist and read the capacitance in fF
 proc simulated_capacitance {path} {
     global root
@@ -179,7 +189,17 @@ test model-other {a model of another form fails} -body {
     refused {kit_model_form ".subckt sky130_fd_pr__cap_mim_m3_1 c0 c1\nc1 c0 c1 c = {sw_cap_mim_ca*w*l}\n.ends\n"} "mim: the cap_mim_m3_1 model lacks *"
 } -result refused
 
+test netlist-stale {a netlist older than its layout fails} -body {
+    set older [makeFile "* old\n" older.spice]
+    set newer [makeFile "* new\n" newer.gds]
+    file mtime $older [expr {[file mtime $newer] - 10}]
+    refused {fresh $older $newer} "mim: * is older than *"
+} -result refused
+
 # Extracted netlist
+test netlist-fresh {signoff extracted the netlist after the layout was drawn} -body {
+    fresh $netlist [file join $root build gds tc_mimarray.gds]
+} -result $netlist
 test extracted-units {the extracted netlist holds two active 2.4 um units and ten dummies} -body {
     set active 0
     set dummy 0

@@ -50,6 +50,7 @@ Each primitive has these ports.
 | Differential pair | ga, gb, da, db, s | s |
 | Cascode pair | s, g, m, gc, d | s, the lower device's source |
 | Transistor | g, d, s, b | b, the body |
+| MIM array | top on met4, bottom on met3 | none |
 
 A differential pair with equal unit counts repeats A B B A, in half units where the count is odd. Unequal counts take the mirror's common-centroid order. Every unit or half unit begins and ends on the source, so each device has as many fingers with the source on its left as on its right, and fingers must be even, or a multiple of 4 where half units are needed. `grove::pair_order {multA multB}` gives the order.
 
@@ -57,9 +58,9 @@ A cascode row runs source, lower gate, middle strip, upper gate, drain, upper ga
 
 A transistor's end dummies stand on their own short diffusions with the gate and both sides on b, so LVS drops them whatever the finger count. A dummy that shared the device's end strip would be a device from s, or from d for an odd count, to b, which LVS keeps. The body of every device is the well or substrate, which the guard ring around the primitive ties. In a test cell, `grove::tie_rail` joins the b rail to that ring.
 
-Each primitive and polarity has a symbol and a parameterised schematic in xschem/, such as diffpair_n, cascode_p and transistor_n, with the parameters W, L, nf and mult, and Lc for the cascode. The pair and cascode symbols add a body pin b that the layout lacks, and you join it to the net of the ring around the primitive. The pair's symbol takes one mult for both devices.
+Each primitive and polarity has a symbol and a parameterised schematic in xschem/, such as diffpair_n, cascode_p and transistor_n, with the parameters W, L, nf and mult, and Lc for the cascode. W is the width of one finger, and the schematics give each device the junction areas and perimeters of the drawn strips for that finger width. The pair and cascode symbols add a body pin b that the layout lacks, and you join it to the net of the ring around the primitive. The pair's symbol takes one mult for both devices.
 
-Inside a primitive you find li and met1. The source rail is a horizontal met1 line at the bottom (NMOS) or top (PMOS), and the gate and drain buses are met1 lines on the other side, each labelled at its left end. Between primitives, route met2 vertically and met3 horizontally.
+Inside a transistor primitive you find li and met1. The source rail is a horizontal met1 line at the bottom (NMOS) or top (PMOS), and the gate and drain buses are met1 lines on the other side, each labelled at its left end. Between primitives, route met2 vertically and met3 horizontally.
 
 lib/tech.tcl holds the rules and drawing helpers that the generators share, among them `grove::fet_row`, which draws every row. You give it the nets of the strips and gates, diffusion by diffusion, and each gate its own length. A strip or gate on the rail net goes down to the rail, and any other goes up to its net's bus through a contact on each gate finger.
 
@@ -98,7 +99,7 @@ Each cell is drawn by cells/CELL.tcl and has a schematic xschem/CELL.sch. Ports 
 
 `make test` runs tests/run.tcl, which runs every tests/*.test file, those named *_magic.test inside Magic. It prints each failure and the lines that the tests print, and ends with a line of the form `N passed, N failed`. A case listed in tests/misses still counts as failed but does not fail the run.
 
-Files named *_extracted.test read the netlists that the sign-off extracts, so `make check` runs them after it with `make test-extracted`. tests/mim_extracted.test simulates the extracted tc_mimarray at tt in ngspice and compares the capacitance between `top` and `bottom` with a hand calculation from the kit's terms, C = ca (W + dw)(L + dw) for each unit. It passes within 5 %.
+Files named *_extracted.test read the netlists that the sign-off extracts, so `make check` runs them after it with `make test-extracted`. tests/mim_extracted.test simulates the extracted tc_mimarray at tt in ngspice and compares the capacitance between `top` and `bottom` with a hand calculation from the kit's terms, C = ca (W + dw)(L + dw) for each unit. It passes within 5 %. The figures below are from `bash .ci/run` on a clean clone of commit b2766f4.
 
 | Part of the capacitance | Value |
 |---|---|

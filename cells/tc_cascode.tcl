@@ -8,15 +8,13 @@ set pair [grove::cascode p 5 0.5 4 2 1.5]
 set outline [grove::outline $pair]
 
 # Ring the pair in its well, then ring the well
-grove::new_cell tc_cascode
-grove::place $pair 0 0
-set clearance [grove::rule ring_clearance]
-set well_ring [grove::ring_around n [grove::outline_box $pair] 1 1 $clearance]
-lassign [grove::ring_around p $well_ring 1 1 [grove::rule well_ring_gap]] left bottom right top
+set rings [grove::ringed_cell tc_cascode $pair {n p}]
+set well_ring [lindex $rings 0]
+lassign [lindex $rings end] left bottom right top
 set band [grove::ring_band 1]
 
 # Tie the source rail to the well ring
-grove::tie_rail $pair $clearance
+grove::tie_rail $pair [grove::rule ring_clearance]
 
 # Bring the gates, middle and drain out at the bottom
 lassign [dict get $outline diff] x1 y1 x2 y2
@@ -28,6 +26,5 @@ foreach net {g gc m d} x [list [expr {$x1 + $step}] [expr {$x1 + 2 * $step}] \
 }
 lassign $well_ring w1 w2 w3 w4
 grove::exit_pin vdd [expr {($x1 + $x2) / 2}] [expr {$w4 - $band / 2}] $top
-grove::pin vss metal1 $left $bottom [expr {$left + $band}] [expr {$bottom + $band}]
 
 grove::write_views tc_cascode

@@ -8,10 +8,8 @@ set pair [grove::diffpair n 2 1 2 2]
 set outline [grove::outline $pair]
 
 # Ring the pair
-grove::new_cell tc_diffpair
-grove::place $pair 0 0
-lassign [grove::ring_around p [grove::outline_box $pair] 1 1 [grove::rule ring_clearance]] left bottom right top
-set band [grove::ring_band 1]
+set rings [grove::ringed_cell tc_diffpair $pair p]
+lassign [lindex $rings end] left bottom right top
 
 # Bring the gates and drains out at the top
 lassign [dict get $outline diff] x1 y1 x2 y2
@@ -25,6 +23,5 @@ foreach net {ga gb da db} x [list [expr {$x1 + $step}] [expr {$x1 + 2 * $step}] 
 # Bring the source out at the bottom
 lassign [dict get $outline rail] r1 r2
 grove::exit_pin s [expr {($x1 + $x2) / 2}] [expr {($r1 + $r2) / 2}] $bottom
-grove::pin vss metal1 $left $bottom [expr {$left + $band}] [expr {$bottom + $band}]
 
 grove::write_views tc_diffpair

@@ -8,10 +8,8 @@ set array [grove::mimarray 2.4 2.4 2 1]
 set outline [grove::outline $array]
 
 # Ring the array
-grove::new_cell tc_mimarray
-grove::place $array 0 0
-lassign [grove::ring_around p [grove::outline_box $array] 1 1 [grove::rule ring_clearance]] left bottom right top
-set band [grove::ring_band 1]
+set rings [grove::ringed_cell tc_mimarray $array p]
+lassign [lindex $rings end] left bottom right top
 
 # Bring the top plates out over the ring on metal4
 lassign [dict get $outline exit] x1 x2
@@ -24,6 +22,5 @@ lassign [dict get $outline rail] x1 x2
 set width [expr {$x2 - $x1}]
 grove::paint metal3 $x1 $bottom $x2 [dict get $outline bottom]
 grove::pin bottom metal3 $x1 $bottom $x2 [expr {$bottom + $width}]
-grove::pin vss metal1 $left $bottom [expr {$left + $band}] [expr {$bottom + $band}]
 
 grove::write_views tc_mimarray

@@ -7,10 +7,9 @@ set device [grove::fet_cell p 2 1 2]
 set outline [grove::outline $device]
 
 # Ring the device in its well, then ring the well
-grove::new_cell tc_ring_n
-grove::place $device 0 0
-set well_ring [grove::ring_around n [grove::outline_box $device] 1 1 [grove::rule ring_clearance]]
-lassign [grove::ring_around p $well_ring 1 1 [grove::rule well_ring_gap]] left bottom right top
+set rings [grove::ringed_cell tc_ring_n $device {n p}]
+set well_ring [lindex $rings 0]
+lassign [lindex $rings end] left bottom right top
 set band [grove::ring_band 1]
 
 # Bring the terminals out
@@ -24,6 +23,5 @@ lassign [dict get $outline rail] r1 r2
 grove::exit_pin s [expr {$x1 + $step}] [expr {($r1 + $r2) / 2}] $top
 lassign $well_ring w1 w2 w3 w4
 grove::exit_pin vdd [expr {$x2 - $step}] [expr {$w4 - $band / 2}] $top
-grove::pin vss metal1 $left $bottom [expr {$left + $band}] [expr {$bottom + $band}]
 
 grove::write_views tc_ring_n

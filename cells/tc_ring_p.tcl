@@ -7,10 +7,8 @@ set device [grove::fet_cell n 2 1 2]
 set outline [grove::outline $device]
 
 # Ring the device
-grove::new_cell tc_ring_p
-grove::place $device 0 0
-lassign [grove::ring_around p [grove::outline_box $device] 1 1 [grove::rule ring_clearance]] left bottom right top
-set band [grove::ring_band 1]
+set rings [grove::ringed_cell tc_ring_p $device p]
+lassign [lindex $rings end] left bottom right top
 
 # Bring the terminals out
 lassign [dict get $outline diff] x1 y1 x2 y2
@@ -21,6 +19,5 @@ foreach net {g d} x [list [expr {$x1 + $step}] [expr {$x2 - $step}]] {
 }
 lassign [dict get $outline rail] r1 r2
 grove::exit_pin s [expr {($x1 + $x2) / 2}] [expr {($r1 + $r2) / 2}] $bottom
-grove::pin vss metal1 $left $bottom [expr {$left + $band}] [expr {$bottom + $band}]
 
 grove::write_views tc_ring_p

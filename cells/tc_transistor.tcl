@@ -8,15 +8,13 @@ set device [grove::transistor p 0.42 4 1 1]
 set outline [grove::outline $device]
 
 # Ring the transistor in its well, then ring the well
-grove::new_cell tc_transistor
-grove::place $device 0 0
-set clearance [grove::rule ring_clearance]
-set well_ring [grove::ring_around n [grove::outline_box $device] 1 1 $clearance]
-lassign [grove::ring_around p $well_ring 1 1 [grove::rule well_ring_gap]] left bottom right top
+set rings [grove::ringed_cell tc_transistor $device {n p}]
+set well_ring [lindex $rings 0]
+lassign [lindex $rings end] left bottom right top
 set band [grove::ring_band 1]
 
 # Tie the body rail to the well ring
-grove::tie_rail $device $clearance
+grove::tie_rail $device [grove::rule ring_clearance]
 
 # Bring the terminals out at the bottom
 lassign [dict get $outline diff] x1 y1 x2 y2
@@ -27,6 +25,5 @@ foreach net {g s d} x [list [expr {$x1 + $step}] [expr {($x1 + $x2) / 2}] [expr 
 }
 lassign $well_ring w1 w2 w3 w4
 grove::exit_pin vdd [expr {($x1 + $x2) / 2}] [expr {$w4 - $band / 2}] $top
-grove::pin vss metal1 $left $bottom [expr {$left + $band}] [expr {$bottom + $band}]
 
 grove::write_views tc_transistor

@@ -139,6 +139,28 @@ proc grove::ring_around {type box fingers mult clearance} {
         [expr {$x2 + $clearance + $outer}] [expr {$y2 + $clearance + $outer}]]
 }
 
+# Place a primitive in a new cell inside its rings
+# Give the ring types from the inside out, n then p for a PMOS in its well.
+
+proc grove::ringed_cell {name primitive types} {
+    grove::new_cell $name
+    grove::place $primitive 0 0
+    set box [grove::outline_box $primitive]
+    set gap [grove::rule ring_clearance]
+    set boxes {}
+    foreach type $types {
+        set box [grove::ring_around $type $box 1 1 $gap]
+        lappend boxes $box
+        set gap [grove::rule well_ring_gap]
+    }
+
+    # Label the substrate tie on the outer ring
+    lassign $box left bottom
+    set band [grove::ring_band 1]
+    grove::pin vss metal1 $left $bottom [expr {$left + $band}] [expr {$bottom + $band}]
+    return $boxes
+}
+
 # Join a primitive's rail to the ring around it
 
 proc grove::tie_rail {name clearance} {

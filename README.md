@@ -93,7 +93,7 @@ Each dummy has both plates on `bottom`, so the LVS drops it as a shorted device.
 | tc_transistor | PMOS, one finger of 0.42/4 um, body tied to an n-tap ring inside a p-tap ring | g d s vdd vss |
 | tc_mimarray | MIM array of 2 by 1 units of 2.4 by 2.4 um, in a p-tap ring | top bottom vss |
 
-Each cell is drawn by cells/CELL.tcl and has a schematic xschem/CELL.sch. Ports are labelled on met2 at the cell edge, and the substrate tie `vss` on the outer ring's met1. tc_mimarray is the exception, with `top` on met4 and `bottom` on met3 at the cell edge, carried over the ring. The committed LEF views in lef/ must equal the ones that `make` writes into build/lef/.
+Each cell is drawn by cells/CELL.tcl and has a schematic xschem/CELL.sch. `grove::ringed_cell name primitive types` starts such a cell: it places the primitive inside rings of the types you give from the inside out, `p` around an NMOS or `{n p}` around a PMOS in its well, labels vss on the outer ring and returns the box of each ring. Ports are labelled on met2 at the cell edge, and the substrate tie `vss` on the outer ring's met1. tc_mimarray is the exception, with `top` on met4 and `bottom` on met3 at the cell edge, carried over the ring. The committed LEF views in lef/ must equal the ones that `make` writes into build/lef/.
 
 ## Tests
 

@@ -35,10 +35,7 @@ proc grove::mim_rule {name} {
 
 proc grove::mim_plate_min {} {
     variable plate_min
-    set kit sky130A
-    if {[info exists ::env(PDK)]} {
-        set kit $::env(PDK)
-    }
+    set kit [grove::kit_name]
     if {![dict exists $plate_min $kit]} {
         set path [grove::kit_path $kit]
         set channel [open $path]

@@ -151,13 +151,19 @@ proc grove::pin {name layer x1 y1 x2 y2} {
     }
 }
 
+# Name the kit of PDK
+
+proc grove::kit_name {} {
+    if {[info exists ::env(PDK)]} {
+        return $::env(PDK)
+    }
+    return sky130A
+}
+
 # Check that Magic holds the kit of PDK
 
 proc grove::kit_check {} {
-    set kit sky130A
-    if {[info exists ::env(PDK)]} {
-        set kit $::env(PDK)
-    }
+    set kit [grove::kit_name]
     grove::kit_path $kit
     if {[::magic::tech name] ne $kit} {
         error "kit: Magic has loaded [::magic::tech name], not $kit"

@@ -39,20 +39,6 @@ test ring-n-cut {an n-tap ring cut by one grid step is open} -body {
     loops $cell n
 } -result 0
 
-# Extract a cell and read its device lines
-# Set the extraction folder, because a cell extracted twice is written to the working folder.
-proc extracted {cell} {
-    global scratch
-    load $cell
-    extract path $scratch
-    extract no all
-    extract all
-    set channel [open [file join $scratch $cell.ext]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Count the extracted transistors of a cell
 proc transistors {cell} {
     return [regexp -all -line {^device } [extracted $cell]]

@@ -6,14 +6,7 @@ set scratch [makeDirectory mimarray_scratch]
 
 # Count the extracted capacitors by their plates
 proc capacitors {cell} {
-    global scratch
-    load $cell
-    save [file join $scratch $cell]
-    extract no all
-    extract all
-    set channel [open [file join $scratch $cell.ext]]
-    set text [read $channel]
-    close $channel
+    set text [extracted $cell]
     set counts [dict create active 0 dummy 0 other 0]
     foreach line [split $text \n] {
         if {![string match "device * sky130_fd_pr__cap_mim_m3_1 *" $line]} continue

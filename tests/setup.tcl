@@ -37,3 +37,18 @@ proc centroids {order} {
     }
     return $result
 }
+
+# Extract a cell in Magic and read its .ext text
+# Set the extraction folder, because a cell extracted twice is otherwise written to the working folder.
+proc extracted {cell} {
+    set folder [file join [configure -tmpdir] extraction]
+    file mkdir $folder
+    ::magic::load $cell
+    ::magic::extract path $folder
+    ::magic::extract no all
+    ::magic::extract all
+    set channel [open [file join $folder $cell.ext]]
+    set text [read $channel]
+    close $channel
+    return $text
+}

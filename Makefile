@@ -16,8 +16,12 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all layouts netlists test test-extracted check clean
-all: layouts netlists
+GMID_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
+GMID_CORNERS := tt tt_hot ss_hot ff_hot fs_hot
+GMID := $(foreach device,$(GMID_DEVICES),$(GMID_CORNERS:%=$(BUILD)/gmid/$(device)_%.csv))
+
+.PHONY: all layouts netlists tables test test-extracted check clean
+all: layouts netlists tables
 
 include mk/xschem.mk
 
@@ -29,6 +33,17 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/%.tcl $(LIBRARY)
 	@echo "magic: drawing $*"
 	@$(MAGIC) cells/$*.tcl < /dev/null > $(BUILD)/magic/$*.log 2>&1 || { tail -20 $(BUILD)/magic/$*.log; exit 1; }
 	@grep -q "grove: wrote $*" $(BUILD)/magic/$*.log || { tail -20 $(BUILD)/magic/$*.log; exit 1; }
+
+tables: $(GMID)
+
+# Sweep one device at one corner, every length in its own deck
+# The stem is the device's two words and then the corner's.
+$(BUILD)/gmid/%.csv: sizing/gmid.tcl sizing/models.tcl
+	@mkdir -p $(@D)
+	@tclsh sizing/gmid.tcl $(subst $(eval) ,_,$(wordlist 1,2,$(subst _, ,$*))) \
+		$(subst $(eval) ,_,$(wordlist 3,9,$(subst _, ,$*))) $@ > $(@D)/$*.log 2>&1 \
+		|| { cat $(@D)/$*.log; exit 1; }
+	@echo "gmid: wrote $@"
 
 test: all
 	tclsh tests/run.tcl

@@ -1,0 +1,147 @@
+# gm/ID tables
+
+source [file join [file dirname [info script]] models.tcl]
+
+namespace eval gmid {
+    variable lengths {0.5 0.6 0.8 1 2 4 8}
+    variable width 4
+    variable vds 1.0
+    variable step 0.01
+    variable vmax 3.3
+    variable corners {tt {tt 27} tt_hot {tt 85} ss_hot {ss 85} ff_hot {ff 85} fs_hot {fs 85}}
+    variable devices {nfet_g5v0d10v5 pfet_g5v0d10v5}
+    variable columns {L_um VGS_V ID_W_uA_um gm_ID_per_V gm_gds fT_MHz Cgg_WL_fF_um2}
+}
+
+# Write the deck of one length
+# Tie the source and body to ground and turn the supplies round for the PMOS, so VGS and VDS sweep the same way for both.
+proc gmid::deck {device corner length data} {
+    variable width
+    variable vds
+    variable step
+    variable vmax
+    variable corners
+    lassign [dict get $corners $corner] process temperature
+    set instance "@m.xdut.msky130_fd_pr__$device"
+    if {[string match n* $device]} {
+        set sources "vgs g 0 0\nvds d 0 $vds"
+    } else {
+        set sources "vgs 0 g 0\nvds 0 d $vds"
+    }
+    set vectors {}
+    foreach quantity {id gm gds cgg} {
+        lappend vectors "$instance\[$quantity\]"
+    }
+    return [join [list \
+        "gm/ID sweep of $device at L = $length um, corner $corner" \
+        [grove::model_cards $process] \
+        ".temp $temperature" \
+        ".option reltol=1e-4 gmin=1e-15" \
+        $sources \
+        "xdut d g 0 0 sky130_fd_pr__$device w=$width l=$length nf=1" \
+        ".control" \
+        "save [join $vectors]" \
+        "dc vgs 0 $vmax $step" \
+        "set wr_singlescale" \
+        "wrdata $data [join $vectors]" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# Read what one run wrote
+# Every row must hold the sweep voltage and four positive figures, so a garbled or partial run stops the table.
+proc gmid::rows {path length} {
+    variable width
+    variable step
+    variable vmax
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set expected [expr {int(round($vmax / $step)) + 1}]
+    if {[llength $lines] != $expected} {
+        error "gmid: $path has [llength $lines] rows, not $expected"
+    }
+    set area [expr {$width * $length}]
+    set rows {}
+    foreach line $lines {
+        if {[llength $line] != 5} {
+            error "gmid: cannot read '$line' in $path"
+        }
+        foreach value $line {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "gmid: '$value' in $path is not a number"
+            }
+        }
+        lassign $line vgs id gm gds cgg
+        set id [expr {abs($id)}]
+        if {$id <= 0 || $gm <= 0 || $gds <= 0 || $cgg <= 0} {
+            error "gmid: a figure at VGS = $vgs in $path is not positive"
+        }
+        lappend rows [list $length [format %.3f $vgs] \
+            [format %.6g [expr {$id * 1e6 / $width}]] \
+            [format %.6g [expr {$gm / $id}]] \
+            [format %.6g [expr {$gm / $gds}]] \
+            [format %.6g [expr {$gm / (2 * acos(-1) * $cgg) / 1e6}]] \
+            [format %.6g [expr {$cgg * 1e15 / $area}]]]
+    }
+    return $rows
+}
+
+# Sweep every length of one device and corner
+proc gmid::table {device corner output} {
+    variable lengths
+    variable corners
+    variable devices
+    variable columns
+    if {$device ni $devices} {
+        error "gmid: unknown device '$device', give [join $devices { or }]"
+    }
+    if {![dict exists $corners $corner]} {
+        error "gmid: unknown corner '$corner', give [join [dict keys $corners] {, }]"
+    }
+    set folder [file join [file dirname $output] runs ${device}_$corner]
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+
+    set rows {}
+    foreach length $lengths {
+        puts "gmid: $device $corner L = $length um"
+        flush stdout
+        set name "L$length"
+        set channel [open [file join $folder $name.sp] w]
+        puts $channel [deck $device $corner $length $name.data]
+        close $channel
+        file delete [file join $folder $name.data]
+        set here [pwd]
+        cd $folder
+        set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b $name.sp > $name.log 2>@1} message]
+        cd $here
+        if {$status} {
+            error "gmid: ngspice failed on [file join $folder $name.sp]: $message"
+        }
+        lappend rows {*}[rows [file join $folder $name.data] $length]
+    }
+
+    # Write the table whole or not at all
+    set channel [open $output.part w]
+    puts $channel [join $columns ,]
+    foreach row $rows {
+        puts $channel [join $row ,]
+    }
+    close $channel
+    file rename -force $output.part $output
+    puts "gmid: wrote $output"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "gmid.tcl"} {
+    if {$argc != 3} {
+        puts stderr "usage: tclsh sizing/gmid.tcl DEVICE CORNER OUTPUT.csv"
+        exit 2
+    }
+    if {[catch {gmid::table {*}$argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

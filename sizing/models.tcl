@@ -1,0 +1,66 @@
+# Kit model cards for own decks
+
+namespace eval grove {}
+
+# Kit's combined model library
+proc grove::model_library {} {
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    return [file join $root $pdk libs.tech combined sky130.lib.spice]
+}
+
+# Write out one section as include lines
+# Expand the section here, because ngspice takes about six seconds to read a .lib of the combined library and well under one to read its files.
+# The kit pairs its passive corners only with typical transistors, so passives low or high replace the nominal files.
+proc grove::model_cards {process {passives typ} {library ""}} {
+    if {$library eq ""} {
+        set library [grove::model_library]
+    }
+    if {$process ni {tt ss ff sf fs}} {
+        error "model_cards: unknown process '$process', give tt, ss, ff, sf or fs"
+    }
+    if {$passives ni {typ low high}} {
+        error "model_cards: unknown passives '$passives', give typ, low or high"
+    }
+    if {![file readable $library]} {
+        error "model_cards: no model library at $library"
+    }
+    set channel [open $library]
+    set text [read $channel]
+    close $channel
+    if {![regexp -lineanchor -indices -- "^\\.lib $process\[ \t\]*\$" $text start]} {
+        error "model_cards: $library has no section $process"
+    }
+    set first [expr {[lindex $start 1] + 1}]
+    set last [string first "\n.endl" $text $first]
+    if {$last < 0} {
+        error "model_cards: section $process of $library has no end"
+    }
+    set body [string range $text $first $last]
+    set folder [file dirname $library]
+
+    # Keep parameters, make includes absolute
+    set cards {}
+    foreach line [split $body \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[regexp {^\.include\s+"?([^"\s]+)"?$} $line -> path]} {
+            lappend cards ".include [file join $folder $path]"
+        } elseif {[string match .param* $line]} {
+            lappend cards $line
+        } else {
+            error "model_cards: cannot read '$line' in section $process"
+        }
+    }
+
+    # Swap in the passive corner
+    if {$passives ne "typ"} {
+        set swapped [string map [list res_nom res_$passives cap_nom cap_$passives \
+            res_typical__cap_typical res_${passives}__cap_$passives] $cards]
+        if {$swapped eq $cards} {
+            error "model_cards: section $process names no nominal passives to replace"
+        }
+        set cards $swapped
+    }
+    return [join $cards \n]
+}

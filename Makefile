@@ -19,9 +19,10 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 GMID_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 GMID_CORNERS := tt tt_hot ss_hot ff_hot fs_hot
 GMID := $(foreach device,$(GMID_DEVICES),$(GMID_CORNERS:%=$(BUILD)/gmid/$(device)_%.csv))
+SIZING := $(BUILD)/sizing/csa_sizes.tcl $(BUILD)/sizing/predictions.csv
 
-.PHONY: all layouts netlists tables test test-extracted check clean
-all: layouts netlists tables
+.PHONY: all layouts netlists tables sizing test test-extracted check clean
+all: layouts netlists tables sizing
 
 include mk/xschem.mk
 
@@ -44,6 +45,14 @@ $(BUILD)/gmid/%.csv: sizing/gmid.tcl sizing/models.tcl
 		$(subst $(eval) ,_,$(wordlist 3,9,$(subst _, ,$*))) $@ > $(@D)/$*.log 2>&1 \
 		|| { cat $(@D)/$*.log; exit 1; }
 	@echo "gmid: wrote $@"
+
+sizing: $(SIZING)
+
+# Size the CSA core from the tables
+$(SIZING) &: sizing/size_csa.tcl sizing/models.tcl signoff/csa.limits.toml $(GMID)
+	@mkdir -p $(BUILD)/sizing
+	@tclsh sizing/size_csa.tcl $(BUILD)/gmid $(BUILD)/sizing/csa_sizes.tcl $(BUILD)/sizing/predictions.csv \
+		signoff/csa.limits.toml
 
 test: all
 	tclsh tests/run.tcl

@@ -1,0 +1,561 @@
+# CSA sizing from the gm/ID tables
+
+source [file join [file dirname [info script]] models.tcl]
+
+namespace eval sizing {
+    # Design values of the plan, section gm/ID sizing
+    variable charge 25e-15
+    variable detector 100e-15
+    variable load 250e-15
+    variable feedback 25e-15
+    variable swing 1.0
+    variable current 10e-6
+    variable settle_band 1e-3
+    variable phase_margin 60.0
+
+    # Mirror unit and reference, section CSA
+    variable unit_current 0.1
+    variable reference_units 5
+
+    # Drawing of every sized device
+    # Size every finger at the tables' 4 um, because the kit bins its models by the width of one finger.
+    variable finger 4.0
+    variable most_fingers 40
+
+    # Bias points for the ideal cascode gates of the first check
+    variable vdd 3.3
+    variable m1_vds 0.4
+    variable m4_vds 0.3
+
+    # Let a mirror output differ from the reference by at most this share, for the VDS between them alone
+    variable copy_error 0.005
+
+    # Give M3 at least this gm/ID, so that its saturation voltage 2 ID/gm stays under 0.15 V
+    variable m3_gm_id 13.3
+
+    # Cf from two large units with the wiring that tc_mimarray's extraction showed
+    variable cf_units 2
+    variable cf_wiring 0.5e-15
+    variable grid 0.005
+
+    variable sizing_corners {tt_hot ss_hot ff_hot fs_hot}
+    variable check_corners {tt {tt 27} tt_hot {tt 85} fs_hot {fs 85} ff_hot {ff 85} ss_hot {ss 85}}
+    variable columns {L_um VGS_V ID_W_uA_um gm_ID_per_V gm_gds fT_MHz Cgg_WL_fF_um2}
+    variable pi [expr {acos(-1)}]
+}
+
+# Say one step
+proc sizing::say {text} {
+    puts "sizing: $text"
+    flush stdout
+}
+
+# Read one gm/ID table
+# Refuse a table that is missing, has another header, or holds anything but numbers.
+proc sizing::read_table {path} {
+    variable columns
+    if {![file readable $path]} {
+        error "sizing: no gm/ID table at $path, run make tables"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne [join $columns ,]} {
+        error "sizing: $path does not begin with the header [join $columns ,]"
+    }
+    set table {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set row [split $line ,]
+        if {[llength $row] != [llength $columns]} {
+            error "sizing: line $number of $path has [llength $row] fields, not [llength $columns]"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "sizing: line $number of $path holds '$value', not a number"
+            }
+        }
+        dict lappend table [expr {double([lindex $row 0])}] [lrange $row 1 end]
+    }
+    if {[dict size $table] == 0} {
+        error "sizing: $path holds no rows"
+    }
+    return $table
+}
+
+# Look a device up at one current density
+# Interpolate on the logarithm of ID/W between the two rows around it, and refuse a density outside the sweep.
+proc sizing::at {table length density} {
+    if {![dict exists $table $length]} {
+        error "sizing: the table has no L = $length um"
+    }
+    set below {}
+    foreach row [dict get $table $length] {
+        if {[lindex $row 1] >= $density} {
+            if {$below eq ""} break
+            set weight [expr {log($density / [lindex $below 1]) / log([lindex $row 1] / [lindex $below 1])}]
+            set result {}
+            foreach name {vgs density gm_id gm_gds ft cgg} low $below high $row {
+                dict set result $name [expr {$low + $weight * ($high - $low)}]
+            }
+            return $result
+        }
+        set below $row
+    }
+    error "sizing: ID/W = [format %.4g $density] uA/um lies outside the sweep at L = $length um"
+}
+
+# Step 1 figures
+proc sizing::slew_time {load feedback swing current} {
+    return [expr {($load + $feedback) * $swing / $current}]
+}
+
+# Envelope settling factor of a two-pole loop
+# The closed loop of a loop gain wu/(s (1 + s/p2)) with p2 = wu tan(PM) settles inside the band once its envelope has.
+proc sizing::settle_factor {margin band} {
+    variable pi
+    set ratio [expr {tan($margin * $pi / 180)}]
+    set damping [expr {0.5 * sqrt($ratio)}]
+    if {$damping >= 1} {
+        error "sizing: a phase margin of $margin degrees gives no overshoot envelope"
+    }
+    return [expr {log(1 / ($band * sqrt(1 - $damping ** 2))) / ($ratio / 2)}]
+}
+
+# Linear settling time of a two-pole loop
+# Step the closed-loop response and find the last time it leaves the band.
+proc sizing::linear_settling {unity pole band} {
+    set natural [expr {sqrt($unity * $pole)}]
+    set damping [expr {$pole / (2 * $natural)}]
+    set span [expr {60.0 / $unity}]
+    set steps 20000
+    set last 0.0
+    for {set step 1} {$step <= $steps} {incr step} {
+        set time [expr {$span * $step / $steps}]
+        if {abs($damping - 1) < 1e-6} {
+            set error [expr {exp(-$natural * $time) * (1 + $natural * $time)}]
+        } elseif {$damping < 1} {
+            set damped [expr {$natural * sqrt(1 - $damping ** 2)}]
+            set error [expr {exp(-$damping * $natural * $time) * (cos($damped * $time) \
+                + $damping / sqrt(1 - $damping ** 2) * sin($damped * $time))}]
+        } else {
+            set root [expr {sqrt($damping ** 2 - 1)}]
+            set slow [expr {$natural * ($damping - $root)}]
+            set fast [expr {$natural * ($damping + $root)}]
+            set error [expr {($fast * exp(-$slow * $time) - $slow * exp(-$fast * $time)) / ($fast - $slow)}]
+        }
+        if {abs($error) > $band} {
+            set last $time
+        }
+    }
+    if {$last >= $span * ($steps - 1) / $steps} {
+        error "sizing: the loop has not settled within [format %.3g $span] s"
+    }
+    return $last
+}
+
+# Feedback factor and total load of the loop
+proc sizing::loop_terms {detector load feedback gate} {
+    set beta [expr {$feedback / ($detector + $feedback + $gate)}]
+    set total [expr {$load + $feedback * ($detector + $gate) / ($feedback + $detector + $gate)}]
+    return [list $beta $total]
+}
+
+# Step 2 minimum transconductance
+proc sizing::minimum_gm {unity_hz detector load feedback gate} {
+    variable pi
+    lassign [loop_terms $detector $load $feedback $gate] beta total
+    return [expr {2 * $pi * $unity_hz * $total / $beta}]
+}
+
+# Read the MIM model terms of the kit's capacitor corners
+proc sizing::mim_corners {{library ""}} {
+    if {$library eq ""} {
+        set library [grove::model_library]
+    }
+    set corners {}
+    foreach corner {low nom high} {
+        set path [file join [file dirname $library] continuous parameters_cap_$corner.spice]
+        if {![file readable $path]} {
+            error "sizing: no capacitor corner file at $path"
+        }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        set terms {}
+        foreach term {ca dw} {
+            set pattern "sw_cap_mim_$term\\s*=\\s*\\{(\\S+?)\\+corner_factor\\*(\\S+?)\\}"
+            if {![regexp $pattern $text -> base shift]} {
+                error "sizing: cannot read sw_cap_mim_$term in $path"
+            }
+            lappend terms [expr {$base + $shift}]
+        }
+        dict set corners $corner $terms
+    }
+    return $corners
+}
+
+# Capacitance of square MIM units
+proc sizing::mim_value {terms plate units wiring} {
+    lassign $terms area edge
+    set side [expr {$plate + $edge * 1e6}]
+    return [expr {$units * $area * $side * $side + $wiring}]
+}
+
+# Step 5 centring of Cf
+# Pick the plate on the grid whose worst ratio to the window's near edge is largest, over all corners in any order.
+proc sizing::cf_centre {corners units wiring smallest largest grid} {
+    if {$smallest <= 0 || $largest <= $smallest} {
+        error "sizing: the window of Cf runs from $smallest to $largest"
+    }
+    set best {}
+    set best_margin -1.0
+    for {set step [expr {int(round(1.0 / $grid))}]} {$step <= int(round(10.0 / $grid))} {incr step} {
+        set plate [expr {$step * $grid}]
+        set values {}
+        foreach terms $corners {
+            lappend values [mim_value $terms $plate $units $wiring]
+        }
+        set low [tcl::mathfunc::min {*}$values]
+        set high [tcl::mathfunc::max {*}$values]
+        set margin [expr {min($low / $smallest, $largest / $high)}]
+        if {$margin > $best_margin} {
+            set best_margin $margin
+            set best [list [format %.3f $plate] $low $high $margin]
+        }
+    }
+    if {$best_margin < 1} {
+        lassign $best plate low high
+        error "sizing: no plate fits Cf into [format %.2f [expr {$smallest * 1e15}]] to\
+            [format %.2f [expr {$largest * 1e15}]] fF, the best spreads\
+            [format %.2f [expr {$low * 1e15}]] to [format %.2f [expr {$high * 1e15}]] fF"
+    }
+    return $best
+}
+
+# Read the binding limits of the specification
+proc sizing::limits {path} {
+    if {![file readable $path]} {
+        error "sizing: no specification at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach block [lrange [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] 1 end] {
+        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]} continue
+        foreach bound {min max} {
+            if {[regexp -line "^$bound\\s*=\\s*(\\S+)" $block -> value]} {
+                dict set found $name $bound $value
+            }
+        }
+    }
+    foreach {name bound} {settling max static_error max charge_gain min charge_gain max} {
+        if {![dict exists $found $name $bound]} {
+            error "sizing: the specification has no $bound of $name"
+        }
+    }
+    return $found
+}
+
+# Round a finger count up to an even one
+proc sizing::even {count} {
+    set count [expr {int(ceil($count))}]
+    return [expr {$count + $count % 2}]
+}
+
+# Operating point of M1 with a given finger count
+proc sizing::input_point {table length fingers feedback} {
+    variable current
+    variable finger
+    variable detector
+    variable load
+    set width [expr {$fingers * $finger}]
+    set point [at $table $length [expr {$current * 1e6 / $width}]]
+    set gate [expr {[dict get $point cgg] * $width * $length * 1e-15}]
+    set gm [expr {[dict get $point gm_id] * $current}]
+    lassign [loop_terms $detector $load $feedback $gate] beta total
+    dict set point gm $gm
+    dict set point gate $gate
+    dict set point beta $beta
+    dict set point total $total
+    dict set point unity [expr {$gm * $beta / $total}]
+    return $point
+}
+
+# Size the core
+proc sizing::size {tables output predictions specification} {
+    variable charge
+    variable detector
+    variable load
+    variable feedback
+    variable swing
+    variable current
+    variable settle_band
+    variable phase_margin
+    variable unit_current
+    variable reference_units
+    variable finger
+    variable most_fingers
+    variable vdd
+    variable m1_vds
+    variable m4_vds
+    variable m3_gm_id
+    variable copy_error
+    variable cf_units
+    variable cf_wiring
+    variable grid
+    variable sizing_corners
+    variable check_corners
+    variable pi
+
+    # Read limits and tables
+    set limits [limits $specification]
+    set settle_limit [expr {[dict get $limits settling max] * 1e-9}]
+    set error_limit [expr {[dict get $limits static_error max] / 100.0}]
+    set gain_low [dict get $limits charge_gain min]
+    set gain_high [dict get $limits charge_gain max]
+    set tables_of {}
+    foreach corner [dict keys $check_corners] {
+        foreach device {pfet nfet} {
+            dict set tables_of $corner $device \
+                [read_table [file join $tables ${device}_g5v0d10v5_$corner.csv]]
+        }
+    }
+    set lengths [lsort -real [dict keys [dict get $tables_of tt pfet]]]
+    say "read [dict size $tables_of] corners of tables from $tables, L = [join [lmap length $lengths {format %g $length}] {, }] um"
+
+    # Step 1 split the settling time
+    set slewing [slew_time $load $feedback $swing $current]
+    set linear [expr {$settle_limit - $slewing}]
+    if {$linear <= 0} {
+        error "sizing: slewing alone takes [format %.1f [expr {$slewing * 1e9}]] ns of the [format %.0f [expr {$settle_limit * 1e9}]] ns"
+    }
+    set factor [settle_factor $phase_margin $settle_band]
+    set unity_needed [expr {$factor / $linear}]
+    set single [expr {log(1 / $settle_band) / (2 * $pi * $settle_limit)}]
+    say "step 1: slewing [format %.3g $swing] V at [format %.3g [expr {$current * 1e6}]] uA takes [format %.1f [expr {$slewing * 1e9}]] ns, which leaves [format %.1f [expr {$linear * 1e9}]] ns for linear settling"
+    say "step 1: 0.1 % at a [format %.0f $phase_margin] degree margin needs [format %.2f $factor] / wu, so f_u = [format %.2f [expr {$unity_needed / (2 * $pi) * 1e-6}]] MHz (single pole over the whole time [format %.2f [expr {$single * 1e-6}]] MHz)"
+
+    # Step 5 first, because the loop needs Cf at its low corner
+    set mim [mim_corners]
+    set centred [cf_centre [dict values $mim] $cf_units $cf_wiring [expr {1e-12 / $gain_high}] [expr {1e-12 / $gain_low}] $grid]
+    lassign $centred plate cf_low cf_high margin
+    set cf_nominal [mim_value [dict get $mim nom] $plate $cf_units $cf_wiring]
+    say "step 5: Cf of $cf_units units of $plate um with [format %.2f [expr {$cf_wiring * 1e15}]] fF of wiring: [format %.2f [expr {$cf_low * 1e15}]] fF low, [format %.2f [expr {$cf_nominal * 1e15}]] fF nominal, [format %.2f [expr {$cf_high * 1e15}]] fF high"
+    say "step 5: charge gain [format %.2f [expr {1e-12 / $cf_high}]] to [format %.2f [expr {1e-12 / $cf_low}]] mV/fC in a window of $gain_low to $gain_high, [format %.1f [expr {($margin - 1) * 100}]] % from each edge"
+
+    # Step 2 minimum gm and the choice of M1
+    set gm_design [minimum_gm [expr {$unity_needed / (2 * $pi)}] $detector $load $feedback [expr {0.1 * ($feedback + $detector)}]]
+    say "step 2: with Cf = [format %.0f [expr {$feedback * 1e15}]] fF and Cgs = 0.1 (Cf + Cin) the loop needs gm of at least [format %.1f [expr {$gm_design * 1e6}]] uS"
+    set cf_worst [mim_value [dict get $mim low] $plate $cf_units 0]
+    set best {}
+    set best_unity 0
+    foreach length $lengths {
+        set length_best {}
+        for {set fingers 2} {$fingers <= $most_fingers} {incr fingers 2} {
+            set worst {}
+            foreach corner $sizing_corners {
+                if {[catch {input_point [dict get $tables_of $corner pfet] $length $fingers $cf_worst} point]} {
+                    set worst {}
+                    break
+                }
+                if {$worst eq "" || [dict get $point unity] < [dict get $worst unity]} {
+                    set worst $point
+                    dict set worst corner $corner
+                }
+            }
+            if {$worst eq ""} continue
+            if {$length_best eq "" || [dict get $worst unity] > [dict get $length_best unity]} {
+                set length_best $worst
+                dict set length_best fingers $fingers
+            }
+        }
+        if {$length_best eq ""} continue
+        say [format "step 2: M1 at L = %g um: best %d fingers, gm %.1f uS, Cgg %.1f fF, beta %.3f, f_u %.2f MHz at %s" \
+            $length [dict get $length_best fingers] [expr {[dict get $length_best gm] * 1e6}] \
+            [expr {[dict get $length_best gate] * 1e15}] [dict get $length_best beta] \
+            [expr {[dict get $length_best unity] / (2 * $pi) * 1e-6}] [dict get $length_best corner]]
+        if {[dict get $length_best unity] > $best_unity} {
+            set best_unity [dict get $length_best unity]
+            set best $length_best
+            dict set best length $length
+        }
+    }
+    if {$best eq "" || $best_unity < $unity_needed} {
+        set reached [expr {$best_unity / (2 * $pi) * 1e-6}]
+        error "sizing: no M1 reaches f_u = [format %.2f [expr {$unity_needed / (2 * $pi) * 1e-6}]] MHz\
+            at [format %.3g [expr {$current * 1e6}]] uA, the best gm beta gives [format %.2f $reached] MHz"
+    }
+    set m1_length [dict get $best length]
+    set m1_fingers [dict get $best fingers]
+    set m1_width [expr {$m1_fingers * $finger}]
+    say "step 2: M1 is $m1_fingers fingers of [format %g/%g $finger $m1_length] um, f_u [format %.2f [expr {$best_unity / (2 * $pi) * 1e-6}]] MHz at its worst corner against [format %.2f [expr {$unity_needed / (2 * $pi) * 1e-6}]] MHz"
+
+    # Step 3 loop gain from M2 and the load
+    # Ask twice the loop gain that the static error needs, because the tables' gds at 1 V overstates the output resistance once out swings towards the load's headroom.
+    set gain_needed [expr {1 / $error_limit - 1}]
+    set gain_target [expr {2 * $gain_needed}]
+    say "step 3: a static error of [format %.2g [expr {$error_limit * 100}]] % needs a loop gain of [format %.0f $gain_needed], and the sizing aims at [format %.0f $gain_target]"
+    set density [expr {$current * 1e6 / $m1_width}]
+    set pole_needed [expr {$best_unity * tan($phase_margin * $pi / 180)}]
+    set m2_length {}
+    foreach length $lengths {
+        if {$length < $m1_length} continue
+        set fits 1
+        foreach corner $sizing_corners {
+            set m1 [input_point [dict get $tables_of $corner pfet] $m1_length $m1_fingers $cf_worst]
+            set m2 [at [dict get $tables_of $corner pfet] $length $density]
+            set up [expr {[dict get $m1 gm_gds] * [dict get $m2 gm_gds] / [dict get $m1 gm]}]
+            set pole [expr {2 * $pi * [dict get $m2 ft] * 1e6}]
+            if {[dict get $m1 beta] * [dict get $m1 gm] * $up < 2 * $gain_target || $pole < $pole_needed} {
+                set fits 0
+            }
+        }
+        if {$fits} {
+            set m2_length $length
+            break
+        }
+    }
+    if {$m2_length eq ""} {
+        error "sizing: no cascode length gives M2 its half of a loop gain of [format %.0f $gain_target] with its pole above [format %.2f [expr {$pole_needed / (2 * $pi) * 1e-6}]] MHz"
+    }
+    say "step 3: M2 is $m1_fingers fingers of [format %g/%g $finger $m2_length] um, the shortest that gives the upper side half of the loop gain with its pole above [format %.1f [expr {$pole_needed / (2 * $pi) * 1e-6}]] MHz"
+
+    # Choose the load M4 and its cascode M3
+    set load_units [expr {int(round($current * 1e6 / $unit_current))}]
+    set unit_density [expr {$unit_current / $finger}]
+    set load_choice {}
+    foreach m4_length $lengths {
+
+        # Skip units that copy the reference badly
+        # The diode sits at VGS and M4 at the bias point's VDS, so the unit's own gain sets the copying error.
+        set copies 1
+        foreach corner $sizing_corners {
+            set m4 [at [dict get $tables_of $corner nfet] $m4_length $unit_density]
+            set copied [expr {([dict get $m4 vgs] - $m4_vds) * [dict get $m4 gm_id] / [dict get $m4 gm_gds]}]
+            if {$copied > $copy_error} {
+                set copies 0
+            }
+        }
+        if {!$copies} continue
+
+        foreach m3_length $lengths {
+            set m3_fingers {}
+            for {set fingers 1} {$fingers <= $most_fingers} {incr fingers} {
+                set strong 1
+                foreach corner $sizing_corners {
+                    set m3 [at [dict get $tables_of $corner nfet] $m3_length [expr {$current * 1e6 / ($fingers * $finger)}]]
+                    if {[dict get $m3 gm_id] < $m3_gm_id} {
+                        set strong 0
+                    }
+                }
+                if {$strong} {
+                    set m3_fingers $fingers
+                    break
+                }
+            }
+            if {$m3_fingers eq ""} continue
+            set fits 1
+            foreach corner $sizing_corners {
+                set m1 [input_point [dict get $tables_of $corner pfet] $m1_length $m1_fingers $cf_worst]
+                set m3 [at [dict get $tables_of $corner nfet] $m3_length [expr {$current * 1e6 / ($m3_fingers * $finger)}]]
+                set m4 [at [dict get $tables_of $corner nfet] $m4_length $unit_density]
+                set down [expr {[dict get $m3 gm_gds] * [dict get $m4 gm_gds] / ([dict get $m4 gm_id] * $current)}]
+                if {[dict get $m1 beta] * [dict get $m1 gm] * $down < 2 * $gain_target} {
+                    set fits 0
+                }
+            }
+            if {$fits} {
+                set load_choice [list $m4_length $m3_length $m3_fingers]
+                break
+            }
+        }
+        if {$load_choice ne ""} break
+    }
+    if {$load_choice eq ""} {
+        error "sizing: no load gives the lower side half of a loop gain of [format %.0f $gain_target]"
+    }
+    lassign $load_choice m4_length m3_length m3_fingers
+    say "step 3: M4 is $load_units units of one [format %g/%g $finger $m4_length] um finger at $unit_current uA each, the shortest unit that copies the reference within [format %.2g [expr {$copy_error * 100}]] % and gives the lower side its half"
+    say "step 3: M3 is $m3_fingers fingers of [format %g/%g $finger $m3_length] um, with gm/ID of at least $m3_gm_id at every hot corner"
+
+    # Step 4 predict the corners of the first check
+    say "step 4: predictions at low capacitors"
+    set rows {}
+    dict for {corner where} $check_corners {
+        lassign $where process temperature
+        set pfet [dict get $tables_of $corner pfet]
+        set nfet [dict get $tables_of $corner nfet]
+        set cf [mim_value [dict get $mim low] $plate $cf_units 0]
+        set m1 [input_point $pfet $m1_length $m1_fingers $cf]
+        set m2 [at $pfet $m2_length $density]
+        set m3 [at $nfet $m3_length [expr {$current * 1e6 / ($m3_fingers * $finger)}]]
+        set m4 [at $nfet $m4_length $unit_density]
+        set up [expr {[dict get $m1 gm_gds] * [dict get $m2 gm_gds] / [dict get $m1 gm]}]
+        set down [expr {[dict get $m3 gm_gds] * [dict get $m4 gm_gds] / ([dict get $m4 gm_id] * $current)}]
+        set loop [expr {[dict get $m1 beta] * [dict get $m1 gm] * $up * $down / ($up + $down)}]
+        set unity [dict get $m1 unity]
+        set pole [expr {2 * $pi * [dict get $m2 ft] * 1e6}]
+        set margin [expr {90 - atan($unity / $pole) * 180 / $pi}]
+        set step [expr {$charge / $cf}]
+        set settle [expr {[slew_time $load $cf $step $current] + [linear_settling $unity $pole $settle_band]}]
+        set error [expr {1 / (1 + $loop)}]
+        set gain [expr {1e-12 / $cf * $loop / (1 + $loop)}]
+        set vcp [expr {$vdd - $m1_vds - [dict get $m2 vgs]}]
+        set vcn [expr {$m4_vds + [dict get $m3 vgs]}]
+        lappend rows [list $corner $process $temperature $vdd low [format %.4f $vcp] [format %.4f $vcn] \
+            [format %.3f [expr {$current * 1e6}]] [format %.3f [expr {$unity / (2 * $pi) * 1e-6}]] \
+            [format %.2f $margin] [format %.1f $loop] [format %.2f [expr {$settle * 1e9}]] \
+            [format %.4f [expr {$error * 100}]] [format %.3f $gain]]
+        say [format "step 4: %-6s f_u %.2f MHz, PM %.1f deg, loop gain %.0f, settling %.1f ns, static error %.3f %%, gain %.2f mV/fC, vcp %.3f V, vcn %.3f V" \
+            $corner [expr {$unity / (2 * $pi) * 1e-6}] $margin $loop [expr {$settle * 1e9}] [expr {$error * 100}] $gain $vcp $vcn]
+    }
+
+    # Write the sizes and the predictions
+    file mkdir [file dirname $output] [file dirname $predictions]
+    set channel [open $output.part w]
+    puts $channel "# CSA device sizes"
+    puts $channel "# Generated by sizing/size_csa.tcl from the gm/ID tables of sizing/gmid.tcl. Rerun the script rather than edit this file."
+    puts $channel ""
+    puts $channel "namespace eval csa {"
+    puts $channel "    # Mirror unit current in uA and reference units"
+    puts $channel "    variable unit_current $unit_current"
+    puts $channel "    variable reference_units $reference_units"
+    puts $channel ""
+    puts $channel "    # Input device and its cascode, one stacked pair"
+    puts $channel [format "    variable m1 {W %g L %g fingers %d mult 1}" $finger $m1_length $m1_fingers]
+    puts $channel [format "    variable m2 {W %g L %g fingers %d mult 1}" $finger $m2_length $m1_fingers]
+    puts $channel ""
+    puts $channel "    # Load cascode and load mirror output"
+    puts $channel [format "    variable m3 {W %g L %g fingers %d mult 1}" $finger $m3_length $m3_fingers]
+    puts $channel [format "    variable m4 {W %g L %g fingers 1 units %d}" $finger $m4_length $load_units]
+    puts $channel ""
+    puts $channel "    # Feedback capacitor units"
+    puts $channel "    variable cf {W $plate L $plate fingers $cf_units mult 1}"
+    puts $channel "}"
+    close $channel
+    file rename -force $output.part $output
+    say "wrote $output"
+
+    set channel [open $predictions.part w]
+    puts $channel "corner,process,temp_c,vdd_v,passives,vcp_v,vcn_v,id_m1_ua,fu_mhz,pm_deg,loop_gain,settle_ns,static_error_pct,gain_mv_fc"
+    foreach row $rows {
+        puts $channel [join $row ,]
+    }
+    close $channel
+    file rename -force $predictions.part $predictions
+    say "wrote $predictions"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "size_csa.tcl"} {
+    if {$argc != 4} {
+        puts stderr "usage: tclsh sizing/size_csa.tcl TABLES SIZES.tcl PREDICTIONS.csv LIMITS.toml"
+        exit 2
+    }
+    if {[catch {sizing::size {*}$argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -19,6 +19,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 GMID_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 GMID_CORNERS := tt tt_hot ss_hot ff_hot fs_hot
 GMID := $(foreach device,$(GMID_DEVICES),$(GMID_CORNERS:%=$(BUILD)/gmid/$(device)_%.csv))
+GMID_PLOTS := efficiency gain frequency
 
 .PHONY: all layouts netlists tables test test-extracted check clean
 all: layouts netlists tables
@@ -36,14 +37,14 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/%.tcl $(LIBRARY)
 
 tables: $(GMID)
 
-# Sweep one device at one corner, every length in its own deck
-# The stem is the device's two words and then the corner's.
-$(BUILD)/gmid/%.csv: sizing/gmid.tcl sizing/models.tcl
-	@mkdir -p $(@D)
+# Sweep one device at one corner, every length in its own deck, and plot the table
+# The stem is the device's two words and then the corner's. The table and its plots come from one run, so name them all as targets of this rule.
+$(BUILD)/gmid/%.csv $(GMID_PLOTS:%=$(BUILD)/gmid/plots/\%_%.png): sizing/gmid.tcl sizing/models.tcl sizing/plots.tcl
+	@mkdir -p $(BUILD)/gmid
 	@tclsh sizing/gmid.tcl $(subst $(eval) ,_,$(wordlist 1,2,$(subst _, ,$*))) \
-		$(subst $(eval) ,_,$(wordlist 3,9,$(subst _, ,$*))) $@ > $(@D)/$*.log 2>&1 \
-		|| { cat $(@D)/$*.log; exit 1; }
-	@echo "gmid: wrote $@"
+		$(subst $(eval) ,_,$(wordlist 3,9,$(subst _, ,$*))) $(BUILD)/gmid/$*.csv > $(BUILD)/gmid/$*.log 2>&1 \
+		|| { cat $(BUILD)/gmid/$*.log; exit 1; }
+	@echo "gmid: wrote $(BUILD)/gmid/$*.csv and its plots"
 
 test: all
 	tclsh tests/run.tcl

@@ -1,6 +1,7 @@
 # gm/ID tables
 
 source [file join [file dirname [info script]] models.tcl]
+source [file join [file dirname [info script]] plots.tcl]
 
 namespace eval gmid {
     variable lengths {0.5 0.6 0.8 1 2 4 8}
@@ -54,6 +55,9 @@ proc gmid::rows {path length} {
     variable width
     variable step
     variable vmax
+    if {![file exists $path]} {
+        error "gmid: ngspice wrote no $path"
+    }
     set channel [open $path]
     set lines [split [string trim [read $channel]] \n]
     close $channel
@@ -133,6 +137,11 @@ proc gmid::table {device corner output} {
     close $channel
     file rename -force $output.part $output
     puts "gmid: wrote $output"
+
+    # Plot what the table holds
+    foreach plot [plots $device $corner $rows [file join [file dirname $output] plots]] {
+        puts "gmid: plotted $plot"
+    }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "gmid.tcl"} {

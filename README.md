@@ -14,6 +14,7 @@ You need these tools on PATH.
 | Magic | draws layouts from lib/ and cells/, writes GDS and LEF |
 | xschem | netlists the schematics in xschem/ |
 | ngspice | simulates benches |
+| gnuplot with pngcairo | plots the gm/ID tables (Debian package gnuplot-nox) |
 | netgen | layout against schematic, run by signoff |
 | openvaf | compiles the Verilog-A model, once it is written |
 | tclsh with tcllib | tcltest for the unit tests, json and csv for reports |

@@ -3,21 +3,6 @@
 source [file join [file dirname [info script]] setup.tcl]
 puts "mirror: simulating mirror currents on the schematic netlists"
 
-# Read named figures from ngspice output
-proc figures {text names} {
-    set found {}
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
-            error "figures: ngspice printed no $name"
-        }
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "figures: $name = '$value' is not a number"
-        }
-        dict set found $name $value
-    }
-    return $found
-}
-
 # Run one deck of tests/cases in its own folder
 proc simulate {deck names} {
     global root

@@ -38,6 +38,21 @@ proc centroids {order} {
     return $result
 }
 
+# Read named figures from ngspice output
+proc figures {text names} {
+    set found {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
+            error "figures: ngspice printed no $name"
+        }
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "figures: $name = '$value' is not a number"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
 # Extract a cell in Magic and read its .ext text
 # Set the extraction folder, because a cell extracted twice is otherwise written to the working folder.
 proc extracted {cell} {

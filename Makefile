@@ -20,8 +20,9 @@ GMID_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 GMID_CORNERS := tt tt_hot ss_hot ff_hot fs_hot
 GMID := $(foreach device,$(GMID_DEVICES),$(GMID_CORNERS:%=$(BUILD)/gmid/$(device)_%.csv))
 GMID_PLOTS := efficiency gain frequency
+GUIDE_PLOTS := $(foreach device,$(GMID_DEVICES),$(GMID_PLOTS:%=doc/sizing/$(device)_tt_%.png))
 
-.PHONY: all layouts netlists tables test test-extracted check clean
+.PHONY: all layouts netlists tables plots test test-extracted check clean
 all: layouts netlists tables
 
 include mk/xschem.mk
@@ -45,6 +46,13 @@ $(BUILD)/gmid/%.csv $(GMID_PLOTS:%=$(BUILD)/gmid/plots/\%_%.png): sizing/gmid.tc
 		$(subst $(eval) ,_,$(wordlist 3,9,$(subst _, ,$*))) $(BUILD)/gmid/$*.csv > $(BUILD)/gmid/$*.log 2>&1 \
 		|| { cat $(BUILD)/gmid/$*.log; exit 1; }
 	@echo "gmid: wrote $(BUILD)/gmid/$*.csv and its plots"
+
+# Copy the plots that the sizing guide shows
+plots: $(GUIDE_PLOTS)
+
+doc/sizing/%.png: $(BUILD)/gmid/plots/%.png
+	@mkdir -p $(@D)
+	cp $< $@
 
 test: all
 	tclsh tests/run.tcl

@@ -20,8 +20,10 @@ GMID_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 GMID_CORNERS := tt tt_hot ss_hot ff_hot fs_hot
 GMID := $(foreach device,$(GMID_DEVICES),$(GMID_CORNERS:%=$(BUILD)/gmid/$(device)_%.csv))
 SIZING := $(BUILD)/sizing/csa_sizes.tcl $(BUILD)/sizing/predictions.csv
+GMID_PLOTS := efficiency gain frequency
+GUIDE_PLOTS := $(foreach device,$(GMID_DEVICES),$(GMID_PLOTS:%=doc/sizing/$(device)_tt_%.png))
 
-.PHONY: all layouts netlists tables sizing test test-extracted check clean
+.PHONY: all layouts netlists tables plots sizing test test-extracted check clean
 all: layouts netlists tables sizing
 
 include mk/xschem.mk
@@ -37,14 +39,21 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/%.tcl $(LIBRARY)
 
 tables: $(GMID)
 
-# Sweep one device at one corner, every length in its own deck
-# The stem is the device's two words and then the corner's.
-$(BUILD)/gmid/%.csv: sizing/gmid.tcl sizing/models.tcl
-	@mkdir -p $(@D)
+# Sweep one device at one corner, every length in its own deck, and plot the table
+# The stem is the device's two words and then the corner's. The table and its plots come from one run, so name them all as targets of this rule.
+$(BUILD)/gmid/%.csv $(GMID_PLOTS:%=$(BUILD)/gmid/plots/\%_%.png): sizing/gmid.tcl sizing/models.tcl sizing/plots.tcl
+	@mkdir -p $(BUILD)/gmid
 	@tclsh sizing/gmid.tcl $(subst $(eval) ,_,$(wordlist 1,2,$(subst _, ,$*))) \
-		$(subst $(eval) ,_,$(wordlist 3,9,$(subst _, ,$*))) $@ > $(@D)/$*.log 2>&1 \
-		|| { cat $(@D)/$*.log; exit 1; }
-	@echo "gmid: wrote $@"
+		$(subst $(eval) ,_,$(wordlist 3,9,$(subst _, ,$*))) $(BUILD)/gmid/$*.csv > $(BUILD)/gmid/$*.log 2>&1 \
+		|| { cat $(BUILD)/gmid/$*.log; exit 1; }
+	@echo "gmid: wrote $(BUILD)/gmid/$*.csv and its plots"
+
+# Copy the plots that the sizing guide shows
+plots: $(GUIDE_PLOTS)
+
+doc/sizing/%.png: $(BUILD)/gmid/plots/%.png
+	@mkdir -p $(@D)
+	cp $< $@
 
 sizing: $(SIZING)
 

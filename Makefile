@@ -24,6 +24,7 @@ GMID := $(foreach device,$(GMID_DEVICES),$(GMID_CORNERS:%=$(BUILD)/gmid/$(device
 all: layouts netlists tables
 
 include mk/xschem.mk
+include mk/sizing.mk
 
 layouts: $(GDS)
 

@@ -27,6 +27,7 @@ GUIDE_PLOTS := $(foreach device,$(GMID_DEVICES),$(GMID_PLOTS:%=doc/sizing/$(devi
 all: layouts netlists tables sizing
 
 include mk/xschem.mk
+include mk/sizing.mk
 
 layouts: $(GDS)
 

@@ -24,7 +24,7 @@ GMID_PLOTS := efficiency gain frequency
 GUIDE_PLOTS := $(foreach device,$(GMID_DEVICES),$(GMID_PLOTS:%=doc/sizing/$(device)_tt_%.png))
 
 .PHONY: all layouts netlists tables plots sizing test test-extracted check clean
-all: layouts netlists tables sizing
+all: layouts netlists tables sizing core-check
 
 include mk/xschem.mk
 include mk/sizing.mk

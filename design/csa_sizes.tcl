@@ -8,10 +8,10 @@ namespace eval csa {
 
     # Input device and its cascode, one stacked pair
     variable m1 {W 4 L 0.5 fingers 10 mult 1}
-    variable m2 {W 4 L 2 fingers 10 mult 1}
+    variable m2 {W 4 L 4 fingers 10 mult 1}
 
     # Load cascode and load mirror output
-    variable m3 {W 4 L 0.5 fingers 3 mult 1}
+    variable m3 {W 4 L 2 fingers 13 mult 1}
     variable m4 {W 4 L 8 fingers 1 units 100}
 
     # Feedback capacitor units

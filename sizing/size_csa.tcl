@@ -27,6 +27,14 @@ namespace eval sizing {
     variable m1_vds 0.4
     variable m4_vds 0.3
 
+    # Give M3 an intrinsic gain of at least this much
+    # A 1.2 V swing then moves M4's drain by under 2.5 mV. The first check showed that about a sixth of M4's drain movement reaches the gate of the load mirror, which recovers only in microseconds through the reference diode and leaves a tail on the output.
+    variable m3_gain 500
+
+    # Aim at this multiple of the loop gain that the static error needs
+    # The first check found the schematic's loop gain three to four times below the tables' figure, because the tables give gds at 1 V and M1 and M2 run at about 0.3 V and 0.65 V.
+    variable loop_aim 3
+
     # Let a mirror output differ from the reference by at most this share, for the VDS between them alone
     variable copy_error 0.005
 
@@ -302,6 +310,8 @@ proc sizing::size {tables output predictions specification} {
     variable m1_vds
     variable m4_vds
     variable m3_gm_id
+    variable m3_gain
+    variable loop_aim
     variable copy_error
     variable cf_units
     variable cf_wiring
@@ -394,9 +404,8 @@ proc sizing::size {tables output predictions specification} {
     say "step 2: M1 is $m1_fingers fingers of [format %g/%g $finger $m1_length] um, f_u [format %.2f [expr {$best_unity / (2 * $pi) * 1e-6}]] MHz at its worst corner against [format %.2f [expr {$unity_needed / (2 * $pi) * 1e-6}]] MHz"
 
     # Step 3 loop gain from M2 and the load
-    # Ask twice the loop gain that the static error needs, because the tables' gds at 1 V overstates the output resistance once out swings towards the load's headroom.
     set gain_needed [expr {1 / $error_limit - 1}]
-    set gain_target [expr {2 * $gain_needed}]
+    set gain_target [expr {$loop_aim * $gain_needed}]
     say "step 3: a static error of [format %.2g [expr {$error_limit * 100}]] % needs a loop gain of [format %.0f $gain_needed], and the sizing aims at [format %.0f $gain_target]"
     set density [expr {$current * 1e6 / $m1_width}]
     set pole_needed [expr {$best_unity * tan($phase_margin * $pi / 180)}]
@@ -447,7 +456,7 @@ proc sizing::size {tables output predictions specification} {
                 set strong 1
                 foreach corner $sizing_corners {
                     set m3 [at [dict get $tables_of $corner nfet] $m3_length [expr {$current * 1e6 / ($fingers * $finger)}]]
-                    if {[dict get $m3 gm_id] < $m3_gm_id} {
+                    if {[dict get $m3 gm_id] < $m3_gm_id || [dict get $m3 gm_gds] < $m3_gain} {
                         set strong 0
                     }
                 }
@@ -479,7 +488,7 @@ proc sizing::size {tables output predictions specification} {
     }
     lassign $load_choice m4_length m3_length m3_fingers
     say "step 3: M4 is $load_units units of one [format %g/%g $finger $m4_length] um finger at $unit_current uA each, the shortest unit that copies the reference within [format %.2g [expr {$copy_error * 100}]] % and gives the lower side its half"
-    say "step 3: M3 is $m3_fingers fingers of [format %g/%g $finger $m3_length] um, with gm/ID of at least $m3_gm_id at every hot corner"
+    say "step 3: M3 is $m3_fingers fingers of [format %g/%g $finger $m3_length] um, with gm/ID of at least $m3_gm_id and gm/gds of at least $m3_gain at every hot corner"
 
     # Step 4 predict the corners of the first check
     say "step 4: predictions at low capacitors"

@@ -102,25 +102,25 @@ test cf-value {two 2.4 um units at the nominal corner make 26.01 fF} -body {
 } -result near
 
 # Tables that are missing or garbled
-test table-missing {a missing table fails} -body {
+test sizing-table-missing {a missing table fails} -body {
     refused {sizing::read_table [file join [configure -tmpdir] none.csv]} "sizing: no gm/ID table at *"
 } -result refused
-test table-garbled {a garbled number fails} -body {
+test sizing-table-garbled {a garbled number fails} -body {
     refused {sizing::read_table [file join $root tests cases gmid_garbled.csv]} \
         "sizing: line 4 of * holds '7.9x', not a number"
 } -result refused
-test table-header {a table with another header fails} -body {
+test sizing-table-header {a table with another header fails} -body {
     set path [file join [configure -tmpdir] header.csv]
     set channel [open $path w]
     puts $channel "L_um,VGS_V,gm_ID_per_V,ID_W_uA_um,gm_gds,fT_MHz,Cgg_WL_fF_um2\n0.5,0,1,1,1,1,1"
     close $channel
     refused {sizing::read_table $path} "sizing: * does not begin with the header *"
 } -result refused
-test table-outside {a density outside the sweep fails} -body {
+test sizing-table-outside {a density outside the sweep fails} -body {
     set table [sizing::read_table [file join $tables pfet_g5v0d10v5_tt.csv]]
     refused {sizing::at $table 0.5 1e6} "sizing: ID/W = * lies outside the sweep at L = 0.5 um"
 } -result refused
-test table-between {a density between two rows lies between their figures} -body {
+test sizing-table-between {a density between two rows lies between their figures} -body {
     set table [sizing::read_table [file join $tables pfet_g5v0d10v5_tt.csv]]
     set rows [dict get $table 0.5]
     set low [lindex $rows 100]

@@ -206,7 +206,7 @@ test table-row {the table puts the predictions beside the figures} -body {
 } -cleanup {
     file delete $output
 } -result {tt,150,112.105,0.5,0.2,0.2,0,40,50.1,49.9,50}
-test table-missing {a corner without figures fails} -body {
+test core-table-folder-missing {a corner without figures fails} -body {
     refused {core::table $predictions [file join [configure -tmpdir] core_check.csv] [list [file join $cases table tt_hot]]} "check_core: cannot read the values at *"
 } -result refused
 test table-garbled {a garbled figure fails} -body {

@@ -16,17 +16,17 @@ The plan of the CSA was read for failures before design work began, and a second
      - With 8 uA in M1, 0.1 % settling at 25 fC misses 150 ns at the hot corners, because slewing alone takes about 36 ns and a longer M1 lowers the feedback factor faster than it raises gm.
      - high
      - M1 gets 10 uA and the bias network 1.2 uA. The sizing splits the settling time into slewing and linear settling at 60 degrees of phase margin, picks M1 for the largest gm times feedback factor, sizes at the hot corners and stops when no size reaches the requirement.
-     - Not built yet. The sizing script's settling budget and a schematic step run at tt, tt_hot, fs_hot and ff_hot will cover it (pending rows sizing:size_csa and csa:spec:settling*).
+     - Partly built. sizing/size_csa.tcl splits the budget and stops when no M1 reaches the needed f_u (tests/sizing.test, with a weak device's tables). The first check of the sized core with ideal bias settles in 135.0 to 148.5 ns at tt, tt_hot, fs_hot and ff_hot with low capacitors (doc/sizing.md). The sizing's own settling prediction is 41 to 44 % short of that, a listed miss. The whole CSA with its bias network is not built yet (pending row csa:spec:settling*).
    * - R2
      - The MIM edge term spreads small units by more than the 1.5 ratio that the 32 to 48 mV/fC window allows, so the gain leaves the window at the ff corners.
      - high
      - Cf is two large units of about 2.4 um, whose spread fits the window, and the sizing centres Cf including the in to out wiring near 25.6 fF.
-     - Not built yet. The sizing script's Cf check at both capacitor corners and charge_gain at the ss and ff corners will cover it (pending rows sizing:size_csa and csa:spec:charge_gain*).
+     - Partly built. The sizing centres two 2.355 um units with 0.5 fF of wiring at 21.18 to 30.65 fF, a gain of 32.63 to 47.22 mV/fC, and tests/sizing.test runs the centring with the corners in both orders and with windows just wider and just narrower than the spread. The charge_gain rows wait for the CSA (pending row csa:spec:charge_gain*).
    * - R3
      - Shortening M1 alone to 0.5 um hardly moves the static error, because the cascode M2 shields M1's output resistance, so the short_input fault may not fail.
      - high
      - Sizes follow the specification alone. The patch shortens M1, and M2 too where they share one L, and is tried at all corners. If it stays inside the limit, it is kept and its miss is listed with its figures.
-     - Not built yet. The short_input fault run at all corners will cover it (pending row faults:short_input).
+     - Not built yet. The sizing put M1 at 0.5 um and M2 at 4 um, so the patch shortens M2 from 4 um to 0.5 um. The short_input fault run at all corners will show whether that fails the static error (pending row faults:short_input).
    * - R4
      - A check for any closed tap ring around M1 passes when one of its two rings is removed, because the other still surrounds it.
      - medium

@@ -2,7 +2,7 @@
 
 grove-cells is a library of layout primitives for the SKY130 thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1 at a 3.3 V supply. A charge-sensitive amplifier (CSA) built only from these primitives proves the library. Magic Tcl generators draw every layout from source, xschem netlists every schematic, and the `signoff` command judges the result against the specification in signoff/csa.limits.toml.
 
-This release holds six primitives, the guard ring, the current mirror, the differential pair, the cascode pair, the single transistor and the MIM capacitor array, and their eight test cells. The parts still to come are listed in signoff/pending.
+This release holds six primitives, the guard ring, the current mirror, the differential pair, the cascode pair, the single transistor and the MIM capacitor array, and their eight test cells. It also holds the gm/ID tables of both devices and the sizing of the CSA core, with a first schematic check of the sized core. The parts still to come are listed in signoff/pending.
 
 ## Set-up
 
@@ -23,7 +23,7 @@ The kit must be under `$PDK_ROOT` (default /opt/pdk) as `$PDK` (default sky130A)
 
 You need two commands.
 
-    make          # draws every layout, writes every netlist and LEF into build/
+    make          # draws every layout, writes every netlist, LEF and gm/ID table into build/, sizes the CSA core and checks it
     make check    # runs the unit tests, then signoff run signoff/csa.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. .ci/run installs what is missing, runs `make check`, prints signoff/pending and ends with the test runner's count.
@@ -95,6 +95,18 @@ Each dummy has both plates on `bottom`, so the LVS drops it as a shorted device.
 | tc_mimarray | MIM array of 2 by 1 units of 2.4 by 2.4 um, in a p-tap ring | top bottom vss |
 
 Each cell is drawn by cells/CELL.tcl and has a schematic xschem/CELL.sch. `grove::ringed_cell name primitive types` starts such a cell: it places the primitive inside rings of the types you give from the inside out, `p` around an NMOS or `{n p}` around a PMOS in its well, labels vss on the outer ring and returns the box of each ring. Ports are labelled on met2 at the cell edge, and the substrate tie `vss` on the outer ring's met1. tc_mimarray is the exception, with `top` on met4 and `bottom` on met3 at the cell edge, carried over the ring. The committed LEF views in lef/ must equal the ones that `make` writes into build/lef/.
+
+## Sizing
+
+sizing/gmid.tcl sweeps both thick-oxide devices at seven lengths and five corners into build/gmid/, and sizing/size_csa.tcl sizes M1 to M4 and Cf of the CSA from those tables. The sizes go to build/sizing/csa_sizes.tcl, which must equal the committed design/csa_sizes.tcl. sizing/check_core.tcl then simulates the sized core with ideal bias at tt, tt_hot, fs_hot and ff_hot. doc/sizing.md describes the method, the sizes and the check.
+
+| Device | Size |
+|---|---|
+| M1 | 10 fingers of 4/0.5 um |
+| M2 | 10 fingers of 4/4 um, stacked on M1 |
+| M3 | 13 fingers of 4/2 um |
+| M4 | 100 mirror units of one 4/8 um finger, 5 units in the reference |
+| Cf | 2 MIM units of 2.355 by 2.355 um |
 
 ## Tests
 

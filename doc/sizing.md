@@ -2,7 +2,7 @@
 
 The core of the charge-sensitive amplifier is a PMOS input device M1 with its cascode M2, loaded by an NMOS cascode M3 on the mirror output M4, with Cf from `in` to `out`. sizing/size_csa.tcl sizes these five parts from gm/ID tables of the kit's thick-oxide devices and writes design/csa_sizes.tcl, which the schematic and the layout read. The method follows the IC Design Tutorial, sections "Single-stage CSA: Loop gain" and "Task: Designing intrinsic CSA Amplifier", with the settling budget, the corners and the capacitor spread added.
 
-Every figure on this page comes from `make` on commit 1a46c08, the commit that holds the sizing rules and design/csa_sizes.tcl as they stand.
+Every figure on this page comes from `bash .ci/run` on a clean clone of commit 61d358a with an empty HOME, limited to two cores. The sizing rules and design/csa_sizes.tcl are those of commit 1a46c08.
 
 ## Running the sizing
 
@@ -13,7 +13,7 @@ Every figure on this page comes from `make` on commit 1a46c08, the commit that h
 | `make core-check` | simulates the sized core at four corners and writes build/sizing/core_check.csv |
 | `make plots` | copies the tt plots shown below into doc/sizing/ |
 
-`make` runs the first three. After a change to the script or the tables, copy build/sizing/csa_sizes.tcl over design/csa_sizes.tcl. The sign-off's rebuilt check fails while the two differ. Run `make plots` too if the tables changed, because the copies in doc/sizing/ are not compared.
+`make` runs the first three, and on two cores they take 57 s from a clean build. After a change to the script or the tables, copy build/sizing/csa_sizes.tcl over design/csa_sizes.tcl. The sign-off's rebuilt check fails while the two differ. Run `make plots` too if the tables changed, because the copies in doc/sizing/ are not compared.
 
 ## The gm/ID tables
 

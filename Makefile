@@ -42,7 +42,7 @@ tables: $(GMID)
 
 # Sweep one device at one corner, every length in its own deck, and plot the table
 # The stem is the device's two words and then the corner's. The table and its plots come from one run, so name them all as targets of this rule.
-$(BUILD)/gmid/%.csv $(GMID_PLOTS:%=$(BUILD)/gmid/plots/\%_%.png): sizing/gmid.tcl sizing/models.tcl sizing/plots.tcl
+$(BUILD)/gmid/%.csv $(GMID_PLOTS:%=$(BUILD)/gmid/plots/\%_%.png): sizing/gmid.tcl sizing/models.tcl sizing/files.tcl sizing/plots.tcl
 	@mkdir -p $(BUILD)/gmid
 	@tclsh sizing/gmid.tcl $(subst $(eval) ,_,$(wordlist 1,2,$(subst _, ,$*))) \
 		$(subst $(eval) ,_,$(wordlist 3,9,$(subst _, ,$*))) $(BUILD)/gmid/$*.csv > $(BUILD)/gmid/$*.log 2>&1 \
@@ -59,7 +59,7 @@ doc/sizing/%.png: $(BUILD)/gmid/plots/%.png
 sizing: $(SIZING)
 
 # Size the CSA core from the tables
-$(SIZING) &: sizing/size_csa.tcl sizing/models.tcl signoff/csa.limits.toml $(GMID)
+$(SIZING) &: sizing/size_csa.tcl sizing/models.tcl sizing/files.tcl signoff/csa.limits.toml $(GMID)
 	@mkdir -p $(BUILD)/sizing
 	@tclsh sizing/size_csa.tcl $(BUILD)/gmid $(BUILD)/sizing/csa_sizes.tcl $(BUILD)/sizing/predictions.csv \
 		signoff/csa.limits.toml

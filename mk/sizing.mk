@@ -16,7 +16,7 @@ $(CORE_INPUTS): core-inputs
 	@echo '$(CSA_SIZES) $(CSA_PREDICTIONS)' | cmp -s - $@ || echo '$(CSA_SIZES) $(CSA_PREDICTIONS)' > $@
 
 # Check one corner
-$(BUILD)/sizing/check/%/figures.txt: sizing/check_core.tcl sizing/models.tcl $(CSA_SIZES) $(CSA_PREDICTIONS) $(CORE_INPUTS)
+$(BUILD)/sizing/check/%/figures.txt: sizing/check_core.tcl sizing/models.tcl sizing/files.tcl $(CSA_SIZES) $(CSA_PREDICTIONS) $(CORE_INPUTS)
 	@mkdir -p $(@D)
 	@echo "core: checking $*"
 	@tclsh sizing/check_core.tcl $* $(CSA_SIZES) $(CSA_PREDICTIONS) $(@D) > $(@D)/check.log 2>&1 \

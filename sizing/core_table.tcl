@@ -46,14 +46,7 @@ proc core::table {predictions output folders} {
     }
 
     # Write the table whole or not at all
-    file mkdir [file dirname $output]
-    set channel [open $output.part w]
-    puts $channel [join $headers ,]
-    foreach row $rows {
-        puts $channel [join $row ,]
-    }
-    close $channel
-    file rename -force $output.part $output
+    grove::write_csv $output $headers $rows
     puts "core_table: wrote $output"
 }
 

@@ -129,13 +129,7 @@ proc gmid::table {device corner output} {
     }
 
     # Write the table whole or not at all
-    set channel [open $output.part w]
-    puts $channel [join $columns ,]
-    foreach row $rows {
-        puts $channel [join $row ,]
-    }
-    close $channel
-    file rename -force $output.part $output
+    grove::write_csv $output $columns $rows
     puts "gmid: wrote $output"
 
     # Plot what the table holds

@@ -1,5 +1,7 @@
 # Kit model cards for own decks
 
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval grove {}
 
 # Kit's combined model library

@@ -23,7 +23,7 @@ $(BUILD)/sizing/check/%/figures.txt: sizing/check_core.tcl sizing/models.tcl siz
 		|| { cat $(@D)/check.log; exit 1; }
 
 # Collect the corners
-$(BUILD)/sizing/core_check.csv: sizing/core_table.tcl sizing/check_core.tcl $(CSA_PREDICTIONS) $(CORE_FOLDERS:%=%/figures.txt)
+$(BUILD)/sizing/core_check.csv: sizing/core_table.tcl sizing/check_core.tcl sizing/files.tcl $(CSA_PREDICTIONS) $(CORE_FOLDERS:%=%/figures.txt)
 	@tclsh sizing/core_table.tcl $(CSA_PREDICTIONS) $@ $(CORE_FOLDERS) > $(BUILD)/sizing/core_check.log 2>&1 \
 		|| { cat $(BUILD)/sizing/core_check.log; exit 1; }
 	@echo "core: wrote $@"

@@ -563,9 +563,6 @@ proc core::check {corner sizes_path predictions_path folder} {
     foreach name [glob -nocomplain -directory $folder *.data quiescent.txt figures.txt ngspice.log] {
         file delete $name
     }
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
     set channel [open [file join $folder core.sp] w]
     puts $channel [deck $sizes $row]
     close $channel
@@ -574,25 +571,19 @@ proc core::check {corner sizes_path predictions_path folder} {
     puts "check_core: running ngspice in $folder"
     flush stdout
     set began [clock milliseconds]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b core.sp > ngspice.log 2>@1} message]
-    cd $here
-    if {$status} {
-        error "check_core: ngspice failed on [file join $folder core.sp]: $message"
+    if {[catch {grove::ngspice $folder core.sp ngspice.log} message]} {
+        error "check_core: $message"
     }
     check_log [file join $folder ngspice.log]
     puts "check_core: ngspice took [format %.1f [expr {([clock milliseconds] - $began) / 1000.0}]] s"
 
     # Write the figures whole or not at all
-    set figures [figures $folder]
-    set channel [open [file join $folder figures.txt.part] w]
-    dict for {name value} $figures {
-        puts $channel "$name = [format %.6g $value]"
+    set lines {}
+    dict for {name value} [figures $folder] {
+        lappend lines "$name = [format %.6g $value]"
         puts "check_core: $name = [format %.6g $value]"
     }
-    close $channel
-    file rename -force [file join $folder figures.txt.part] [file join $folder figures.txt]
+    grove::write_whole [file join $folder figures.txt] "[join $lines \n]\n"
     puts "check_core: wrote [file join $folder figures.txt]"
 }
 

@@ -105,9 +105,6 @@ proc gmid::table {device corner output} {
     }
     set folder [file join [file dirname $output] runs ${device}_$corner]
     file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
 
     set rows {}
     foreach length $lengths {
@@ -118,12 +115,8 @@ proc gmid::table {device corner output} {
         puts $channel [deck $device $corner $length $name.data]
         close $channel
         file delete [file join $folder $name.data]
-        set here [pwd]
-        cd $folder
-        set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b $name.sp > $name.log 2>@1} message]
-        cd $here
-        if {$status} {
-            error "gmid: ngspice failed on [file join $folder $name.sp]: $message"
+        if {[catch {grove::ngspice $folder $name.sp $name.log} message]} {
+            error "gmid: $message"
         }
         lappend rows {*}[rows [file join $folder $name.data] $length]
     }

@@ -97,16 +97,12 @@ proc direct_point {} {
     set channel [open [file join $folder point.sp] w]
     puts $channel [join $lines \n]
     close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b point.sp 2>@1} output]
-    cd $here
-    if {$status} {
-        error "direct_point: ngspice failed on [file join $folder point.sp]: [lrange [split $output \n] end-5 end]"
+    if {[catch {grove::ngspice $folder point.sp point.log} message]} {
+        error "direct_point: $message"
     }
+    set channel [open [file join $folder point.log]]
+    set output [read $channel]
+    close $channel
     set raw [figures $output {id gm gds cgg}]
     dict with raw {
         set id [expr {abs($id)}]

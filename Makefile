@@ -9,6 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD := build
 export GROVE_BUILD := $(BUILD)
 
+CSA_SIZES ?= design/csa_sizes.tcl
 CELLS := tc_ring_p tc_ring_n tc_mirror_n tc_mirror_p tc_diffpair tc_cascode tc_transistor tc_mimarray
 LIBRARY := $(wildcard lib/*.tcl)
 
@@ -17,9 +18,9 @@ LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 GMID_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
-GMID_CORNERS := tt tt_hot ss_hot ff_hot fs_hot
+GMID_CORNERS := tt tt_body tt_hot ss_hot ff_hot fs_hot
 GMID := $(foreach device,$(GMID_DEVICES),$(GMID_CORNERS:%=$(BUILD)/gmid/$(device)_%.csv))
-SIZING := $(BUILD)/sizing/csa_sizes.tcl $(BUILD)/sizing/predictions.csv
+SIZING := $(BUILD)/sizing/csa_sizes.tcl $(BUILD)/sizing/predictions.csv $(BUILD)/sizing/bias_predictions.csv
 GMID_PLOTS := efficiency gain frequency
 GUIDE_PLOTS := $(foreach device,$(GMID_DEVICES),$(GMID_PLOTS:%=doc/sizing/$(device)_tt_%.png))
 

@@ -1,6 +1,5 @@
 # Core check of the sized CSA
 
-CSA_SIZES ?= design/csa_sizes.tcl
 CSA_PREDICTIONS ?= $(BUILD)/sizing/predictions.csv
 CORE_CORNERS := tt tt_hot fs_hot ff_hot
 CORE_FOLDERS := $(CORE_CORNERS:%=$(BUILD)/sizing/check/%)

@@ -4,7 +4,7 @@ XSCHEM ?= xschem
 XSCHEM_RC ?= $(PDK_ROOT)/$(or $(PDK),sky130A)/libs.tech/xschem/xschemrc
 XSCHEM_DIR := $(CURDIR)/xschem
 XSCHEM_NETLIST_DIR := build/netlist
-XSCHEM_NETLISTS := $(CELLS:%=$(XSCHEM_NETLIST_DIR)/%.spice)
+XSCHEM_NETLISTS := $(CELLS:%=$(XSCHEM_NETLIST_DIR)/%.spice) $(XSCHEM_NETLIST_DIR)/csa.spice
 
 # Keep undo in memory and open no wave-viewer port so that parallel runs stay apart
 XSCHEM_TCL := set undo_type memory; set bespice_listen_port {}; set top_is_subckt 1; \
@@ -21,3 +21,16 @@ $(XSCHEM_NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch
 	@$(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) --tcl '$(XSCHEM_TCL)' \
 		-o $(abspath $(@D)) -N $(@F) -l $(@D)/$*.log $< >/dev/null 2>&1 \
 		|| { cat $(@D)/$*.log >&2; rm -f $@; exit 1; }
+
+# Netlist the CSA with the committed sizes
+# Check the sizes first and read the netlist after, because xschem writes a question mark for a value it cannot evaluate and goes on.
+$(XSCHEM_NETLIST_DIR)/csa.spice: xschem/csa.sch xschem/csa_values.tcl $(CSA_SIZES) $(wildcard xschem/*.sym xschem/*.sch)
+	@test -f "$(XSCHEM_RC)" || { echo "xschem: no xschemrc at '$(XSCHEM_RC)', check PDK_ROOT" >&2; exit 1; }
+	@mkdir -p $(HOME)/.xschem $(@D)
+	@echo "xschem: netlisting csa with $(CSA_SIZES)"
+	@tclsh xschem/csa_values.tcl $(CSA_SIZES)
+	@$(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) \
+		--tcl '$(XSCHEM_TCL); source $(XSCHEM_DIR)/csa_values.tcl; csa_values::load $(abspath $(CSA_SIZES))' \
+		-o $(abspath $(@D)) -N $(@F) -l $(@D)/csa.log $< >/dev/null 2>&1 \
+		|| { cat $(@D)/csa.log >&2; rm -f $@; exit 1; }
+	@! grep -n '?' $@ >&2 || { echo "xschem: $@ holds values that did not evaluate" >&2; rm -f $@; exit 1; }

@@ -9,25 +9,26 @@ namespace eval gmid {
     variable vds 1.0
     variable step 0.01
     variable vmax 3.3
-    variable corners {tt {tt 27} tt_hot {tt 85} ss_hot {ss 85} ff_hot {ff 85} fs_hot {fs 85}}
+    # The tt_body table holds the body 1 V behind the source, for devices whose body sits on a supply
+    variable corners {tt {tt 27 0} tt_body {tt 27 1.0} tt_hot {tt 85 0} ss_hot {ss 85 0} ff_hot {ff 85 0} fs_hot {fs 85 0}}
     variable devices {nfet_g5v0d10v5 pfet_g5v0d10v5}
     variable columns {L_um VGS_V ID_W_uA_um gm_ID_per_V gm_gds fT_MHz Cgg_WL_fF_um2}
 }
 
 # Write the deck of one length
-# Tie the source and body to ground and turn the supplies round for the PMOS, so VGS and VDS sweep the same way for both.
+# Tie the source to ground, hold the body behind it, and turn the supplies round for the PMOS, so VGS and VDS sweep the same way for both.
 proc gmid::deck {device corner length data} {
     variable width
     variable vds
     variable step
     variable vmax
     variable corners
-    lassign [dict get $corners $corner] process temperature
+    lassign [dict get $corners $corner] process temperature body
     set instance "@m.xdut.msky130_fd_pr__$device"
     if {[string match n* $device]} {
-        set sources "vgs g 0 0\nvds d 0 $vds"
+        set sources "vgs g 0 0\nvds d 0 $vds\nvbs b 0 [expr {-$body}]"
     } else {
-        set sources "vgs 0 g 0\nvds 0 d $vds"
+        set sources "vgs 0 g 0\nvds 0 d $vds\nvbs b 0 $body"
     }
     set vectors {}
     foreach quantity {id gm gds cgg} {
@@ -39,7 +40,7 @@ proc gmid::deck {device corner length data} {
         ".temp $temperature" \
         ".option reltol=1e-4 gmin=1e-15" \
         $sources \
-        "xdut d g 0 0 sky130_fd_pr__$device w=$width l=$length nf=1" \
+        "xdut d g 0 b sky130_fd_pr__$device w=$width l=$length nf=1" \
         ".control" \
         "save [join $vectors]" \
         "dc vgs 0 $vmax $step" \

@@ -46,6 +46,17 @@ namespace eval sizing {
     variable cf_wiring 0.5e-15
     variable grid 0.005
 
+    # Bias network, section CSA
+    # The vcn stack takes a PMOS copy of the vcp stack's current, so the two stacks draw two cascode_units.
+    variable cascode_units 4
+    variable replica_units 2
+    variable feedback_copies 100
+    variable feedback_width 0.42
+    variable feedback_length 4
+    variable triode_width 0.42
+    variable bias_temperature 27
+    variable rf_cf_least 50e-6
+
     variable sizing_corners {tt_hot ss_hot ff_hot fs_hot}
     variable check_corners {tt {tt 27} tt_hot {tt 85} fs_hot {fs 85} ff_hot {ff 85} ss_hot {ss 85}}
     variable columns {L_um VGS_V ID_W_uA_um gm_ID_per_V gm_gds fT_MHz Cgg_WL_fF_um2}
@@ -292,6 +303,211 @@ proc sizing::input_point {table length fingers feedback} {
     return $point
 }
 
+# Look a device up at one gate voltage
+# Interpolate the logarithm of ID/W between the two rows around it, and refuse a voltage outside the sweep.
+proc sizing::density_at {table length vgs} {
+    if {![dict exists $table $length]} {
+        error "sizing: the table has no L = $length um"
+    }
+    set below {}
+    foreach row [dict get $table $length] {
+        if {[lindex $row 0] >= $vgs} {
+            if {$below eq ""} break
+            set weight [expr {($vgs - [lindex $below 0]) / ([lindex $row 0] - [lindex $below 0])}]
+            return [expr {exp(log([lindex $below 1]) + $weight * (log([lindex $row 1]) - log([lindex $below 1])))}]
+        }
+        set below $row
+    }
+    error "sizing: VGS = [format %.4g $vgs] V lies outside the sweep at L = $length um"
+}
+
+# Slope factor from the largest gm/ID of one length
+proc sizing::slope_factor {table length temperature} {
+    set best 0.0
+    foreach row [dict get $table $length] {
+        set best [expr {max($best, [lindex $row 2])}]
+    }
+    return [expr {1.0 / ([thermal_voltage $temperature] * $best)}]
+}
+
+proc sizing::thermal_voltage {temperature} {
+    return [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
+}
+
+# Current of a device in triode, uA
+# Take the reverse current as the saturated current at VGS less n times VDS, as in a charge-based model.
+proc sizing::triode_current {table length width vgs vds temperature} {
+    set slope [slope_factor $table $length $temperature]
+    set forward [density_at $table $length $vgs]
+    set reverse_gate [expr {$vgs - $slope * $vds}]
+    set reverse 0.0
+    if {$reverse_gate > [lindex [dict get $table $length] 1 0]} {
+        set reverse [density_at $table $length $reverse_gate]
+    }
+    return [expr {$width * ($forward - $reverse)}]
+}
+
+# Drop of a triode device whose gate sits one diode voltage above its drain
+# Bisect the drop at which the device carries the stack's current.
+proc sizing::stack_drop {table length width diode current temperature} {
+    set low 0.0
+    set high [expr {3.3 - $diode}]
+    if {[triode_current $table $length $width [expr {$high + $diode}] $high $temperature] < $current} {
+        error "sizing: a [format %g/%g $width $length] um triode device cannot carry $current uA under a diode of [format %.3f $diode] V"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[triode_current $table $length $width [expr {$middle + $diode}] $middle $temperature] < $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# Pick the triode length whose drop comes nearest the target
+proc sizing::triode_length {table lengths width diode current target temperature} {
+    set best {}
+    foreach length $lengths {
+        if {[catch {stack_drop $table $length $width $diode $current $temperature} drop]} continue
+        if {$best eq "" || abs($drop - $target) < abs([lindex $best 1] - $target)} {
+            set best [list $length $drop]
+        }
+    }
+    if {$best eq ""} {
+        error "sizing: no triode length carries $current uA"
+    }
+    return $best
+}
+
+# Gate voltage of a device whose body sits vsb behind its source
+# Interpolate the threshold shift linearly between the tables at 0 V and at 1 V.
+proc sizing::body_gate {table body length density vsb} {
+    set plain [dict get [at $table $length $density] vgs]
+    set shifted [dict get [at $body $length $density] vgs]
+    return [expr {$plain + ($shifted - $plain) * $vsb}]
+}
+
+# Density that gives one gate voltage with the body vsb behind the source
+proc sizing::body_density {table body length vgs vsb} {
+    set rows [dict get $table $length]
+    set low [expr {log([lindex $rows 1 1])}]
+    set high [expr {log([lindex $rows end 1])}]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[body_gate $table $body $length [expr {exp($middle)}] $vsb] < $vgs} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {exp(($low + $high) / 2)}]
+}
+
+# Saturation margin from gm/ID
+proc sizing::margin {vds point} {
+    return [expr {$vds - 2.0 / [dict get $point gm_id]}]
+}
+
+# Size the bias network and predict its operating point at tt
+proc sizing::bias_network {pfet nfet pfet_body lengths m1_length m1_fingers m2_length m3_length m3_fingers m4_length} {
+    variable vdd
+    variable current
+    variable finger
+    variable unit_current
+    variable reference_units
+    variable m1_vds
+    variable m4_vds
+    variable cascode_units
+    variable replica_units
+    variable feedback_copies
+    variable feedback_width
+    variable feedback_length
+    variable triode_width
+    variable bias_temperature
+    variable feedback
+    variable rf_cf_least
+
+    set stack [expr {$cascode_units * $unit_current}]
+    set replica [expr {$replica_units * $unit_current}]
+    set m1_density [expr {$current * 1e6 / ($m1_fingers * $finger)}]
+    set m3_density [expr {$current * 1e6 / ($m3_fingers * $finger)}]
+    set unit_density [expr {$unit_current / $finger}]
+
+    # Core devices
+    set m1 [at $pfet $m1_length $m1_density]
+    set m2 [at $pfet $m2_length $m1_density]
+    set m3 [at $nfet $m3_length $m3_density]
+    set m4 [at $nfet $m4_length $unit_density]
+    set in [expr {$vdd - [dict get $m1 vgs]}]
+
+    # vcp stack, a triode device over a one-finger copy of M2
+    set top_diode [at $pfet $m2_length [expr {$stack / $finger}]]
+    set target [expr {$m1_vds + [dict get $m2 vgs] - [dict get $top_diode vgs]}]
+    lassign [triode_length $pfet $lengths $triode_width [dict get $top_diode vgs] $stack $target $bias_temperature] top_length top_drop
+    set y [expr {$vdd - $top_drop}]
+    set vcp [expr {$y - [dict get $top_diode vgs]}]
+    set a [expr {$vcp + [dict get $m2 vgs]}]
+    say [format "step 6: vcp stack of %g uA, a %g/%g um triode device over one %g/%g um finger, M1 drain %.3f V, vcp %.3f V" \
+        $stack $triode_width $top_length $finger $m2_length $a $vcp]
+
+    # vcn stack, a one-finger copy of M3 over a triode device
+    set bottom_diode [at $nfet $m3_length [expr {$stack / $finger}]]
+    set target [expr {$m4_vds + [dict get $m3 vgs] - [dict get $bottom_diode vgs]}]
+    lassign [triode_length $nfet $lengths $triode_width [dict get $bottom_diode vgs] $stack $target $bias_temperature] bottom_length bottom_drop
+    set vcn [expr {$bottom_drop + [dict get $bottom_diode vgs]}]
+    set ns [expr {$vcn - [dict get $m3 vgs]}]
+    say [format "step 6: vcn stack of %g uA, one %g/%g um finger over a %g/%g um triode device, M4 drain %.3f V, vcn %.3f V" \
+        $stack $finger $m3_length $triode_width $bottom_length $ns $vcn]
+
+    # Replica for vfb
+    # The copy of M1 at a fiftieth of its density sits a little above in, and Mf's copy of many units below it sets vfb.
+    set copy [at $pfet $m1_length [expr {$replica / ($m1_fingers * $finger)}]]
+    set r [expr {$vdd - [dict get $copy vgs]}]
+    set offset [expr {$r - $in}]
+    set feedback_length [expr {double($feedback_length)}]
+    # Both bodies sit on vdd, so take each device's threshold shift at its own source voltage.
+    set copy_density [expr {$replica / ($feedback_copies * $feedback_width)}]
+    set feedback_copy [at $pfet $feedback_length $copy_density]
+    set copy_gate [body_gate $pfet $pfet_body $feedback_length $copy_density [expr {$vdd - $r}]]
+    set vfb [expr {$r - $copy_gate}]
+    set feedback_density [body_density $pfet $pfet_body $feedback_length [expr {$copy_gate - $offset}] [expr {$vdd - $in}]]
+    set saturation [expr {$feedback_width * $feedback_density * 1e-6}]
+    set rf [expr {[thermal_voltage $bias_temperature] / $saturation}]
+    say [format "step 6: replica %g uA, offset %.3f V, vfb %.3f V, Mf saturation current %.3g pA, Rf %.2f GOhm, Rf Cf %.0f us" \
+        $replica $offset $vfb [expr {$saturation * 1e12}] [expr {$rf * 1e-9}] [expr {$rf * $feedback * 1e6}]]
+    if {$rf * $feedback < $rf_cf_least} {
+        error "sizing: Rf Cf of [format %.1f [expr {$rf * $feedback * 1e6}]] us is below [format %.0f [expr {$rf_cf_least * 1e6}]] us"
+    }
+
+    # Supply current
+    set total [expr {$reference_units * $unit_current + $current * 1e6 + 2 * $stack + $replica}]
+    say [format "step 6: supply current %.2f uA" $total]
+
+    # Predicted levels and margins
+    set reference [at $nfet $m4_length $unit_density]
+    set levels [dict create in $in out $in a $a vcp $vcp y $y vcn $vcn z $bottom_drop ns $ns r $r vfb $vfb]
+    set margins [dict create \
+        m1 [margin [expr {$vdd - $a}] $m1] \
+        m2 [margin [expr {$a - $in}] $m2] \
+        m3 [margin [expr {$in - $ns}] $m3] \
+        m4 [margin $ns $m4] \
+        reference [margin [dict get $reference vgs] $reference] \
+        cascode_sink [margin $vcp $m4] \
+        replica_sink [margin $vfb $m4] \
+        vcp_diode [margin [dict get $top_diode vgs] $top_diode] \
+        vcp_copy [margin [expr {$y - $vcn}] $top_diode] \
+        vcn_diode [margin [dict get $bottom_diode vgs] $bottom_diode] \
+        replica_input [margin [dict get $copy vgs] $copy] \
+        replica_feedback [margin [dict get $feedback_copy vgs] $feedback_copy]]
+    dict for {device value} $margins {
+        say [format "step 6: margin of %-16s %.3f V" $device $value]
+    }
+    return [dict create top_length $top_length bottom_length $bottom_length levels $levels margins $margins \
+        rf_gohm [expr {$rf * 1e-9}] idd_ua $total]
+}
+
 # Size the core
 proc sizing::size {tables output predictions specification} {
     variable charge
@@ -319,6 +535,12 @@ proc sizing::size {tables output predictions specification} {
     variable sizing_corners
     variable check_corners
     variable pi
+    variable cascode_units
+    variable replica_units
+    variable triode_width
+    variable feedback_width
+    variable feedback_length
+    variable feedback_copies
 
     # Read limits and tables
     set limits [limits $specification]
@@ -522,6 +744,11 @@ proc sizing::size {tables output predictions specification} {
             $corner [expr {$unity / (2 * $pi) * 1e-6}] $margin $loop [expr {$settle * 1e9}] [expr {$error * 100}] $gain $vcp $vcn]
     }
 
+    # Step 6 size the bias network at tt
+    set pfet_body [read_table [file join $tables pfet_g5v0d10v5_tt_body.csv]]
+    set bias [bias_network [dict get $tables_of tt pfet] [dict get $tables_of tt nfet] $pfet_body $lengths \
+        $m1_length $m1_fingers $m2_length $m3_length $m3_fingers $m4_length]
+
     # Write the sizes and the predictions
     set sizes [list \
         "# CSA device sizes" \
@@ -542,12 +769,39 @@ proc sizing::size {tables output predictions specification} {
         "" \
         "    # Feedback capacitor units" \
         "    variable cf {W $plate L $plate fingers $cf_units mult 1}" \
+        "" \
+        "    # Bias mirror outputs, in units on the reference" \
+        "    variable cascode_units $cascode_units" \
+        "    variable replica_units $replica_units" \
+        "" \
+        "    # Cascode bias stacks, a triode device and a one-finger copy of the cascode" \
+        [format "    variable vcp_top {W %g L %g fingers 1 mult 1}" $triode_width [dict get $bias top_length]] \
+        [format "    variable vcp_diode {W %g L %g fingers 1 mult 1}" $finger $m2_length] \
+        [format "    variable vcn_diode {W %g L %g fingers 1 mult 1}" $finger $m3_length] \
+        [format "    variable vcn_bottom {W %g L %g fingers 1 mult 1}" $triode_width [dict get $bias bottom_length]] \
+        "" \
+        "    # Feedback device and its replica" \
+        [format "    variable mf {W %g L %g fingers 1 mult 1}" $feedback_width $feedback_length] \
+        [format "    variable replica_input {W %g L %g fingers %d mult 1}" $finger $m1_length $m1_fingers] \
+        [format "    variable replica_feedback {W %g L %g fingers 1 mult %d}" $feedback_width $feedback_length $feedback_copies] \
         "\}"]
     grove::write_whole $output "[join $sizes \n]\n"
     say "wrote $output"
 
     grove::write_csv $predictions {corner process temp_c vdd_v passives vcp_v vcn_v id_m1_ua fu_mhz pm_deg loop_gain settle_ns static_error_pct gain_mv_fc} $rows
     say "wrote $predictions"
+
+    # Write the bias predictions beside the others
+    set rows [list [list idd_ua [format %.3f [dict get $bias idd_ua]]] [list rf_gohm [format %.3f [dict get $bias rf_gohm]]]]
+    dict for {node value} [dict get $bias levels] {
+        lappend rows [list v_$node [format %.4f $value]]
+    }
+    dict for {device value} [dict get $bias margins] {
+        lappend rows [list margin_$device [format %.4f $value]]
+    }
+    set bias_file [file join [file dirname $predictions] bias_predictions.csv]
+    grove::write_csv $bias_file {name value} $rows
+    say "wrote $bias_file"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "size_csa.tcl"} {

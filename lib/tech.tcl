@@ -3,6 +3,7 @@
 namespace eval grove {
     variable grid 0.005
     variable flip 1
+    variable lift 0
     variable outlines {}
 
     # Kit minimum sizes, um
@@ -129,8 +130,9 @@ proc grove::cell_name {prefix args} {
 
 proc grove::set_box {x1 y1 x2 y2} {
     variable flip
-    set lower [expr {min($flip * $y1, $flip * $y2)}]
-    set upper [expr {max($flip * $y1, $flip * $y2)}]
+    variable lift
+    set lower [expr {min($flip * $y1, $flip * $y2) + $lift}]
+    set upper [expr {max($flip * $y1, $flip * $y2) + $lift}]
     ::magic::box values ${x1}i ${lower}i ${x2}i ${upper}i
 }
 
@@ -245,21 +247,48 @@ proc grove::finger_row {count L gate source drain} {
     return $row
 }
 
+# Place the rail, gate heads and buses of a row of width W
+# Levels are in grid units from the bottom of the diffusion, for a row with its rail below.
+
+proc grove::row_levels {W buses} {
+    set width [grove::units $W]
+    set pitch [grove::rule metal_pitch]
+    set metal [grove::rule metal_width]
+    set head_bottom [expr {$width + [grove::rule head_gap]}]
+    set head_top [expr {$head_bottom + [grove::rule head_height]}]
+    set foot_bottom [expr {-[grove::rule head_gap] - [grove::rule head_height]}]
+    set rail_top [expr {$foot_bottom - [grove::rule poly_space]}]
+    set rail_bottom [expr {$rail_top - $metal}]
+    set bus_y {}
+    set y [expr {$head_top + $pitch - $metal}]
+    foreach bus $buses {
+        dict set bus_y $bus [list $y [expr {$y + $metal}]]
+        set y [expr {$y + $pitch}]
+    }
+    set top [expr {$y - $pitch + $metal}]
+    return [dict create width $width head_bottom $head_bottom head_top $head_top foot_bottom $foot_bottom \
+        rail_bottom $rail_bottom rail_top $rail_top buses $bus_y top $top]
+}
+
 # Draw a row of fingers
 # Each segment is one diffusion, its strip nets alternating with gates of the form {net L}.
 # A strip or gate on the rail net goes down to the rail, any other goes up to its bus.
+# The placement may lift the row by base grid units, turn it upside down and leave its pins unlabelled.
 
-proc grove::fet_row {polarity W segments buses rail} {
+proc grove::fet_row {polarity W segments buses rail {placement {}}} {
     variable flip
+    variable lift
+    set placement [dict merge {base 0 turned 0 labels 1} $placement]
     set types [grove::types $polarity]
-    set width [grove::units $W]
+    set levels [grove::row_levels $W $buses]
+    set width [dict get $levels width]
     set strip [grove::rule strip]
     set contact [grove::rule contact]
     set surround [grove::rule contact_surround]
     set extension [grove::rule li_extension]
     set endcap [grove::rule endcap]
-    set head_bottom [expr {$width + [grove::rule head_gap]}]
-    set head_top [expr {$head_bottom + [grove::rule head_height]}]
+    set head_bottom [dict get $levels head_bottom]
+    set head_top [dict get $levels head_top]
     set pitch [grove::rule metal_pitch]
     set metal [grove::rule metal_width]
 
@@ -277,6 +306,10 @@ proc grove::fet_row {polarity W segments buses rail} {
         }
     }
     set flip [expr {$polarity eq "p" ? -1 : 1}]
+    if {[dict get $placement turned]} {
+        set flip [expr {-$flip}]
+    }
+    set lift [dict get $placement base]
 
     # Place strips and gates, with a break between diffusions
     set x 0
@@ -303,17 +336,12 @@ proc grove::fet_row {polarity W segments buses rail} {
     set right $x
 
     # Place the rail below and the buses above
-    set foot_bottom [expr {-[grove::rule head_gap] - [grove::rule head_height]}]
-    set rail_top [expr {$foot_bottom - [grove::rule poly_space]}]
-    set rail_bottom [expr {$rail_top - $metal}]
+    set foot_bottom [dict get $levels foot_bottom]
+    set rail_top [dict get $levels rail_top]
+    set rail_bottom [dict get $levels rail_bottom]
     set rail_middle [expr {($rail_bottom + $rail_top) / 2}]
-    set bus_y {}
-    set y [expr {$head_top + $pitch - $metal}]
-    foreach bus $buses {
-        dict set bus_y $bus [list $y [expr {$y + $metal}]]
-        set y [expr {$y + $pitch}]
-    }
-    set top [expr {$y - $pitch + $metal}]
+    set bus_y [dict get $levels buses]
+    set top [dict get $levels top]
     set left_edge [expr {-$pitch}]
     set right_edge [expr {$right + $pitch}]
 
@@ -368,12 +396,17 @@ proc grove::fet_row {polarity W segments buses rail} {
     }
 
     # Paint rail and buses
+    set labels [dict get $placement labels]
     grove::paint metal1 $left_edge $rail_bottom $right_edge $rail_top
-    grove::pin $rail metal1 $left_edge $rail_bottom [expr {$left_edge + $metal}] $rail_top
+    if {$labels} {
+        grove::pin $rail metal1 $left_edge $rail_bottom [expr {$left_edge + $metal}] $rail_top
+    }
     dict for {bus span} $bus_y {
         lassign $span b1 b2
         grove::paint metal1 $left_edge $b1 $right_edge $b2
-        grove::pin $bus metal1 $left_edge $b1 [expr {$left_edge + $metal}] $b2
+        if {$labels} {
+            grove::pin $bus metal1 $left_edge $b1 [expr {$left_edge + $metal}] $b2
+        }
     }
 
     # Report the outline in drawn coordinates
@@ -385,6 +418,7 @@ proc grove::fet_row {polarity W segments buses rail} {
         dict set outline buses $bus [grove::flipped {*}$span]
     }
     set flip 1
+    set lift 0
     return $outline
 }
 
@@ -404,7 +438,8 @@ proc grove::outline {name} {
 
 proc grove::flipped {y1 y2 {end ""}} {
     variable flip
-    set span [lsort -integer [list [expr {$flip * $y1}] [expr {$flip * $y2}]]]
+    variable lift
+    set span [lsort -integer [list [expr {$flip * $y1 + $lift}] [expr {$flip * $y2 + $lift}]]]
     if {$end eq ""} {
         return $span
     }

@@ -2,117 +2,292 @@
 
 source [file join [file dirname [info script]] tech.tcl]
 
-# Order the slots of a mirror
+# Spread devices evenly over a run of slots, the larger first on a tie
 
-proc grove::mirror_order {counts} {
-    foreach count $counts {
-        grove::count mult $count
-    }
-
-    # Split every unit in two where two devices have odd counts
-    set odd 0
-    foreach count $counts {
-        incr odd [expr {$count % 2}]
-    }
-    set split [expr {$odd > 1 ? 2 : 1}]
-
-    # Share each device's slots between the two halves
+proc grove::spread {counts} {
     set devices [llength $counts]
-    set half {}
-    set middle {}
-    for {set device 0} {$device < $devices} {incr device} {
-        set slots [expr {[lindex $counts $device] * $split}]
-        lappend half [expr {$slots / 2}]
-        if {$slots % 2} {
-            lappend middle $device
-        }
-    }
-    set total [tcl::mathop::+ {*}$half]
-
-    # Spread the devices evenly over the left half, the larger first on a tie
+    set total [tcl::mathop::+ {*}$counts]
     set placed [lrepeat $devices 0]
-    set left {}
+    set run {}
     for {set slot 1} {$slot <= $total} {incr slot} {
         set best -1
         set lag -1e9
         for {set device 0} {$device < $devices} {incr device} {
-            set want [lindex $half $device]
+            set want [lindex $counts $device]
             set done [lindex $placed $device]
             if {$done >= $want} continue
             set behind [expr {double($want) * $slot / $total - $done}]
             set ahead [expr {$behind > $lag + 1e-9}]
-            set tied [expr {abs($behind - $lag) <= 1e-9 && $want > [lindex $half $best]}]
+            set tied [expr {abs($behind - $lag) <= 1e-9 && $want > [lindex $counts $best]}]
             if {$ahead || $tied} {
                 set best $device
                 set lag $behind
             }
         }
-        lappend left $best
+        lappend run $best
         lset placed $best [expr {[lindex $placed $best] + 1}]
     }
+    return $run
+}
 
-    # Mirror the left half about the centre
-    set order [concat $left $middle [lreverse $left]]
-    return [dict create split $split order $order]
+# Tell whether a palindrome of rows by columns centres every count
+
+proc grove::centred_fit {counts rows columns} {
+    set size [expr {$rows * $columns}]
+    set fillers [expr {$size - [tcl::mathop::+ {*}$counts]}]
+    set odd [expr {$fillers % 2}]
+    foreach count $counts {
+        incr odd [expr {$count % 2}]
+    }
+    return [expr {$odd <= $size % 2}]
+}
+
+# Order the slots of a mirror
+# The order is read row by row and reads the same backwards, so the array is point-symmetric and
+# every device with an even number of slots is centred. A palindrome has one middle slot at most, so
+# a second odd count splits every unit in two where halves allows it, and otherwise takes a pair of
+# slots nearest the centre and misses it by a fraction of a slot. Fillers, marked d, pad the array
+# at its first and last slots.
+
+proc grove::mirror_order {counts {rows 1} {halves 1}} {
+    foreach count $counts {
+        grove::count units $count
+    }
+    grove::count rows $rows
+    set units [tcl::mathop::+ 0 {*}$counts]
+    if {$rows > $units} {
+        error "rows: $rows rows need at least $rows units, not $units"
+    }
+
+    # Split every unit in two where whole units cannot all be centred
+    set odd 0
+    foreach count $counts {
+        incr odd [expr {$count % 2}]
+    }
+    set split 1
+    if {$halves && ($odd > 1 || ($odd == 1 && $rows % 2 == 0))} {
+        set split 2
+    }
+    set slots [lmap count $counts {expr {$count * $split}}]
+    set total [expr {$units * $split}]
+
+    # Take one more column where that centres every device
+    set columns [expr {($total + $rows - 1) / $rows}]
+    if {![grove::centred_fit $slots $rows $columns] && [grove::centred_fit $slots $rows [expr {$columns + 1}]]} {
+        incr columns
+    }
+    set size [expr {$rows * $columns}]
+    set fillers [expr {$size - $total}]
+    set middle [expr {$size / 2}]
+    set order [lrepeat $size {}]
+
+    # Put the fillers at the ends
+    for {set slot 0} {$slot < $fillers / 2} {incr slot} {
+        lset order $slot d
+        lset order end-$slot d
+    }
+
+    # List the odd counts, the smallest first, and an odd filler last
+    set odd_devices {}
+    foreach count $slots device [lsearch -all $slots *] {
+        if {$count % 2} {
+            lappend odd_devices [list $device $count]
+        }
+    }
+    set leftovers [lmap pair [lsort -integer -index 1 $odd_devices] {lindex $pair 0}]
+    if {$fillers % 2} {
+        lappend leftovers d
+    }
+
+    # Rank the free slots of the first half by their distance from the centre
+    set centre_row [expr {($rows - 1) / 2.0}]
+    set centre_column [expr {($columns - 1) / 2.0}]
+    set ranked {}
+    for {set slot [expr {$middle - 1}]} {$slot >= $fillers / 2} {incr slot -1} {
+        set row [expr {$slot / $columns}]
+        set column [expr {$slot % $columns}]
+        set distance [expr {($row - $centre_row) ** 2 + ($column - $centre_column) ** 2}]
+        lappend ranked [list $slot $distance]
+    }
+    set ranked [lmap pair [lsort -real -index 1 $ranked] {lindex $pair 0}]
+
+    # Give the middle slot to the smallest odd count and pair the rest about the centre
+    if {$size % 2} {
+        lset order $middle [lindex $leftovers 0]
+        set leftovers [lrange $leftovers 1 end]
+    }
+    foreach {first second} $leftovers slot [lrange $ranked 0 [expr {[llength $leftovers] / 2 - 1}]] {
+        lset order $slot $first
+        lset order end-$slot $second
+    }
+
+    # Spread the devices over the first half's other slots and mirror them
+    set run [grove::spread [lmap count $slots {expr {$count / 2}}]]
+    set index 0
+    for {set slot 0} {$slot < $middle} {incr slot} {
+        if {[lindex $order $slot] ne ""} continue
+        lset order $slot [lindex $run $index]
+        lset order end-$slot [lindex $run $index]
+        incr index
+    }
+    return [dict create split $split columns $columns order $order]
 }
 
 # Check the mirror parameters
 
-proc grove::mirror_check {polarity W L fingers mult} {
+proc grove::mirror_check {polarity W L fingers units {rows 1}} {
     set device [grove::check_device $polarity $W $L $fingers]
-    if {[llength $mult] < 1} {
-        error "mult: give one output unit count or more"
+    if {[catch {llength $units} length] || $length < 2} {
+        error "units: give the reference's unit count and one for each output, not '$units'"
     }
-    foreach count $mult {
-        grove::count mult $count
-    }
-    if {$fingers % 2} {
-        error "fingers: $fingers must be even, so each unit begins and ends on the shared source"
-    }
-    set split [dict get [grove::mirror_order [concat 1 $mult]] split]
-    if {$split == 2 && $fingers % 4} {
-        error "fingers: $fingers must be a multiple of 4, because outputs of mult {$mult} need half units"
-    }
+    grove::mirror_order $units $rows [grove::mirror_halves $fingers]
     return $device
 }
 
-# Draw the mirror
+# Allow half units where each half begins and ends on the source
 
-proc grove::mirror {polarity W L fingers mult} {
-    grove::mirror_check $polarity $W $L $fingers $mult
-    set name [grove::cell_name mirror_$polarity W$W L$L F$fingers M[join $mult x]]
+proc grove::mirror_halves {fingers} {
+    return [expr {$fingers % 4 == 0}]
+}
+
+# Build a row of units of odd fingers, each on its own diffusion, between two dummies
+# A unit of odd fingers ends on its drain, so it cannot share an end strip with the next unit.
+# Turn each unit of the order's second half drain first, so that the array stays point-symmetric
+# and every device with an even count has as many units of each orientation.
+
+proc grove::single_units {slots fingers L gates drains rail first size} {
+    set dummy [list $rail [list $rail $L] $rail]
+    set segments [list $dummy]
+    foreach slot $slots position [lsearch -all $slots *] {
+        set unit [grove::finger_row $fingers $L [dict get $gates $slot] $rail [dict get $drains $slot]]
+        if {2 * ($first + $position) > $size - 1} {
+            set unit [lreverse $unit]
+        }
+        lappend segments $unit
+    }
+    lappend segments $dummy
+    return $segments
+}
+
+# Draw the mirror
+# Rows are stacked upwards, each turned against the one below, so that neighbouring rows share a
+# rail or face each other with their buses. Met2 risers at the right join each net across rows.
+
+proc grove::mirror {polarity W L fingers units {rows 1}} {
+    grove::mirror_check $polarity $W $L $fingers $units $rows
+    set name [grove::cell_name mirror_$polarity W$W L$L F$fingers U[join $units x] R$rows]
     if {[grove::exists $name]} {
         return $name
     }
 
-    # Name the outputs
+    # Name the devices
     set devices {ref}
-    if {[llength $mult] == 1} {
+    if {[llength $units] == 2} {
         lappend devices out
     } else {
-        for {set index 1} {$index <= [llength $mult]} {incr index} {
+        for {set index 1} {$index < [llength $units]} {incr index} {
             lappend devices out$index
         }
     }
-
-    # Lay the units out in order
-    set plan [grove::mirror_order [concat 1 $mult]]
-    set slots {}
-    set gates {}
-    set drains {}
-    foreach slot [dict get $plan order] {
-        lappend slots [lindex $devices $slot]
-    }
+    set rail [expr {$polarity eq "n" ? "vss" : "vdd"}]
+    set gates [dict create d $rail]
+    set drains [dict create d $rail]
     foreach device $devices {
         dict set gates $device ref
         dict set drains $device $device
     }
-    set rail [expr {$polarity eq "n" ? "vss" : "vdd"}]
-    set per_slot [expr {$fingers / [dict get $plan split]}]
-    set row [grove::unit_row $slots $per_slot $L $gates $drains $rail]
 
-    # Draw the row
+    # Order the slots
+    set plan [grove::mirror_order $units $rows [grove::mirror_halves $fingers]]
+    set columns [dict get $plan columns]
+    set order [dict get $plan order]
+    set size [llength $order]
+    set per_slot [expr {$fingers / [dict get $plan split]}]
+
+    # Draw the rows
+    set levels [grove::row_levels $W $devices]
+    set gap [expr {[grove::rule metal_pitch] - [grove::rule metal_width]}]
+    set facing [expr {$polarity eq "n" ? 1 : -1}]
+    set base 0
+    set outlines {}
     grove::new_cell $name
-    grove::remember $name [grove::fet_row $polarity $W [list $row] $devices $rail]
+    for {set row 0} {$row < $rows} {incr row} {
+        set first [expr {$row * $columns}]
+        set slots {}
+        foreach slot [lrange $order $first [expr {$first + $columns - 1}]] {
+            lappend slots [expr {$slot eq "d" ? "d" : [lindex $devices $slot]}]
+        }
+        if {$fingers % 2} {
+            set segments [grove::single_units $slots $fingers $L $gates $drains $rail $first $size]
+        } else {
+            set segments [list [grove::unit_row $slots $per_slot $L $gates $drains $rail]]
+        }
+        set placement [dict create base $base turned [expr {$row % 2}] labels [expr {$row == 0}]]
+        lappend outlines [grove::fet_row $polarity $W $segments $devices $rail $placement]
+
+        # Lift the next row onto this row's rail, or clear of its buses
+        if {$facing > 0} {
+            set base [expr {$base + 2 * [dict get $levels top] + $gap}]
+        } else {
+            set base [expr {$base - [dict get $levels rail_bottom] - [dict get $levels rail_top]}]
+        }
+        set facing [expr {-$facing}]
+    }
+    set outline [lindex $outlines 0]
+    if {$rows == 1} {
+        grove::remember $name $outline
+        return $name
+    }
+
+    # Join each net across the rows on a met2 riser
+    set pitch [grove::rule metal_pitch]
+    set right [dict get $outline right]
+    set nets [concat $rail $devices]
+    set risers {}
+    foreach net $nets index [lsearch -all $nets *] {
+        set x [expr {$right + $index * $pitch + $pitch / 2}]
+        set low {}
+        set high {}
+        foreach row_outline $outlines {
+            if {$net eq $rail} {
+                lassign [dict get $row_outline rail] y1 y2
+            } else {
+                lassign [dict get $row_outline buses $net] y1 y2
+            }
+            grove::paint metal1 $right $y1 [expr {$right + [llength $nets] * $pitch}] $y2
+            set y [expr {($y1 + $y2) / 2}]
+            grove::via1 $x $y
+            set low [expr {$low eq "" ? $y : min($low, $y)}]
+            set high [expr {$high eq "" ? $y : max($high, $y)}]
+        }
+        set half [expr {[grove::rule via] / 2}]
+        grove::paint metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        dict set risers $net [list $x $low $high]
+    }
+
+    # Put every PMOS row in one well
+    set bottom [dict get $outline bottom]
+    set top [dict get $outline top]
+    lassign [dict get $outline diff] x1 y1 x2 y2
+    foreach row_outline $outlines {
+        set bottom [expr {min($bottom, [dict get $row_outline bottom])}]
+        set top [expr {max($top, [dict get $row_outline top])}]
+        lassign [dict get $row_outline diff] dx1 dy1 dx2 dy2
+        set y1 [expr {min($y1, $dy1)}]
+        set y2 [expr {max($y2, $dy2)}]
+    }
+    if {$polarity eq "p"} {
+        set well [grove::rule well_surround]
+        grove::paint nwell [expr {$x1 - $well}] [expr {$y1 - $well}] [expr {$x2 + $well}] [expr {$y2 + $well}]
+    }
+
+    # Report the whole array
+    dict set outline right [expr {$right + [llength $nets] * $pitch}]
+    dict set outline bottom $bottom
+    dict set outline top $top
+    dict set outline diff [list $x1 $y1 $x2 $y2]
+    dict set outline rows $outlines
+    dict set outline risers $risers
+    grove::remember $name $outline
     return $name
 }

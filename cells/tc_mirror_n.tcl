@@ -1,10 +1,10 @@
-# NMOS mirror test cell, 1 to 4
+# NMOS mirror test cell, the load mirror's pattern in small
 
 source [file join [file dirname [info script]] .. lib mirror.tcl]
 source [file join [file dirname [info script]] .. lib guardring.tcl]
 
 # Draw the mirror
-set mirror [grove::mirror n 2 2 2 4]
+set mirror [grove::mirror n 4 8 1 {5 20 4 2} 3]
 set outline [grove::outline $mirror]
 
 # Ring the mirror
@@ -14,12 +14,10 @@ lassign [lindex $rings end] left bottom right top
 # Tie the rail to the ring
 grove::tie_rail $mirror [grove::rule ring_clearance]
 
-# Bring the outputs out
-lassign [dict get $outline diff] x1 y1 x2 y2
-set step [grove::units 1.0]
-foreach net {ref out} x [list [expr {$x1 + $step}] [expr {$x2 - $step}]] {
-    lassign [dict get $outline buses $net] b1 b2
-    grove::exit_pin $net $x [expr {($b1 + $b2) / 2}] $top
+# Bring the nets up from their risers
+foreach net {ref out1 out2 out3} {
+    lassign [dict get $outline risers $net] x low high
+    grove::exit_pin $net $x $high $top
 }
 
 grove::write_views tc_mirror_n

@@ -1,10 +1,10 @@
-# PMOS mirror test cell, two outputs
+# PMOS mirror test cell, two outputs in two rows
 
 source [file join [file dirname [info script]] .. lib mirror.tcl]
 source [file join [file dirname [info script]] .. lib guardring.tcl]
 
 # Draw the mirror
-set mirror [grove::mirror p 2 2 4 {2 1}]
+set mirror [grove::mirror p 2 2 2 {2 4 2} 2]
 set outline [grove::outline $mirror]
 
 # Ring the mirror in its well, then ring the well
@@ -16,13 +16,12 @@ set band [grove::ring_band 1]
 # Tie the rail to the well ring
 grove::tie_rail $mirror [grove::rule ring_clearance]
 
-# Bring the outputs out
-lassign [dict get $outline diff] x1 y1 x2 y2
-set step [grove::units 1.0]
-foreach net {ref out1 out2} x [list [expr {$x1 + $step}] [expr {($x1 + $x2) / 2}] [expr {$x2 - $step}]] {
-    lassign [dict get $outline buses $net] b1 b2
-    grove::exit_pin $net $x [expr {($b1 + $b2) / 2}] $bottom
+# Bring the nets down from their risers
+foreach net {ref out1 out2} {
+    lassign [dict get $outline risers $net] x low high
+    grove::exit_pin $net $x $low $bottom
 }
+lassign [dict get $outline diff] x1 y1 x2 y2
 lassign $well_ring w1 w2 w3 w4
 grove::exit_pin vdd [expr {($x1 + $x2) / 2}] [expr {$w4 - $band / 2}] $top
 

@@ -73,12 +73,78 @@ proc device_nets {cell} {
 
 for {set mult 1} {$mult <= 8} {incr mult} {
     test mirror-draw-$mult "a 1 to $mult mirror draws every finger and two dummies" -body {
-        transistors [grove::mirror n 0.5 0.5 4 $mult]
+        transistors [grove::mirror n 0.5 0.5 4 [list 1 $mult]]
     } -result [expr {4 * (1 + $mult) + 2}]
 }
 test mirror-draw-outputs {a mirror with two outputs draws every finger} -body {
-    transistors [grove::mirror p 1 1 4 {2 1}]
+    transistors [grove::mirror p 1 1 4 {1 2 1}]
 } -result [expr {4 * 4 + 2}]
+
+# Count the extracted transistors of each gate and diffusion nets
+proc net_counts {cell} {
+    set counts {}
+    foreach device [device_nets $cell] {
+        dict incr counts $device
+    }
+    return [lsort -stride 2 $counts]
+}
+
+puts "layout: drawing mirrors of several rows"
+test mirror-single-rows {units of one finger in three rows join every net and short every dummy} -body {
+    net_counts [grove::mirror n 1 1 1 {5 20 4 2} 3]
+} -result {{ref out1 vss} 20 {ref out2 vss} 4 {ref out3 vss} 2 {ref ref vss} 5 {vss vss vss} 8}
+test mirror-single-pmos {PMOS units of one finger in two rows short every dummy to vdd} -body {
+    net_counts [grove::mirror p 1 1 1 {2 4 2} 2]
+} -result {{ref out1 vdd} 4 {ref out2 vdd} 2 {ref ref vdd} 2 {vdd vdd vdd} 4}
+test mirror-three-fingers {units of three fingers draw every finger} -body {
+    net_counts [grove::mirror n 1 0.5 3 {1 2}]
+} -result {{ref out vss} 6 {ref ref vss} 3 {vss vss vss} 2}
+test mirror-two-finger-rows {units of two fingers in two rows draw every finger and four dummies} -body {
+    net_counts [grove::mirror p 2 2 2 {2 4 2} 2]
+} -result {{ref out1 vdd} 8 {ref out2 vdd} 4 {ref ref vdd} 4 {vdd vdd vdd} 4}
+test mirror-half-rows {an odd reference in two rows is drawn in half units} -body {
+    net_counts [grove::mirror n 1 1 4 {1 2} 2]
+} -result {{ref out vss} 8 {ref ref vss} 4 {vss vss vss} 4}
+test mirror-load-pattern {the load mirror's units in three rows draw every unit} -body {
+    net_counts [grove::mirror n 4 8 1 {5 100 4 2} 3]
+} -result {{ref out1 vss} 100 {ref out2 vss} 4 {ref out3 vss} 2 {ref ref vss} 5 {vss vss vss} 6}
+test mirror-rows-outline {rows of a mirror are reported with a riser for each net} -body {
+    set outline [grove::outline [grove::mirror n 1 1 1 {5 20 4 2} 3]]
+    list [llength [dict get $outline rows]] [dict keys [dict get $outline risers]]
+} -result {3 {vss ref out1 out2 out3}}
+
+# Ring a mirror and count Magic's full DRC errors by rule
+proc ringed_errors {name mirror types} {
+    grove::ringed_cell $name $mirror $types
+    grove::tie_rail $mirror [grove::rule ring_clearance]
+    load $name
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors {}
+    foreach {why boxes} [drc listall why] {
+        dict incr errors $why [llength $boxes]
+    }
+    return $errors
+}
+
+puts "layout: checking ringed mirrors with Magic's full rules"
+foreach {name polarity W L fingers units rows types} {
+    drc_single n 1 1 1 {5 20 4 2} 3 p
+    drc_odd p 1 0.5 3 {1 2 3} 2 {n p}
+    drc_narrow p 0.42 0.5 2 {2 4 2 6} 3 {n p}
+    drc_halves n 1 1 4 {1 2} 2 p
+    drc_load n 4 8 1 {5 100 4 2} 3 p
+    drc_seven p 0.42 0.5 1 {1 1 1 1 1 1 1} 4 {n p}
+} {
+    test mirror-$name "a ringed mirror of [join $units :] in $rows rows of $fingers fingers is clean" -body {
+        ringed_errors tc_$name [grove::mirror $polarity $W $L $fingers $units $rows] $types
+    } -result {}
+}
+test mirror-drc-tall {five rows of 4 um units put the middle row out of a ring tap's reach} -body {
+    dict keys [ringed_errors tc_drc_tall [grove::mirror n 4 8 1 {5 100 4 2} 5] p]
+} -result {{N-diff distance to P-tap must be < 15.0um (LU.2)}}
 
 puts "layout: drawing pairs, cascodes and transistors"
 foreach {polarity fingers mult} {n 2 2 p 4 1 n 4 {1 3} p 2 {4 2}} {
@@ -117,8 +183,11 @@ test transistor-dummies-odd {a three-finger transistor's dummies are shorted to 
 } -result {{b b b} {b b b} {g d s} {g d s} {g d s}}
 
 test draw-again {a second call with the same sizes returns the drawn cell} -body {
-    set first [grove::mirror n 0.5 0.5 4 1]
-    expr {[grove::mirror n 0.5 0.5 4 1] eq $first}
+    set first [grove::mirror n 0.5 0.5 4 {1 1}]
+    expr {[grove::mirror n 0.5 0.5 4 {1 1}] eq $first}
+} -result 1
+test draw-rows-apart {the same units in other rows make another cell} -body {
+    expr {[grove::mirror n 0.5 0.5 4 {1 1} 2] ne [grove::mirror n 0.5 0.5 4 {1 1}]}
 } -result 1
 
 test kit-magic-absent {drawing under a kit name not on this machine is refused} -body {

@@ -50,7 +50,23 @@ test mirror-outputs {each output of a shared reference carries its ratio} -body 
     list [expr {abs($ratio1 - 2) < 0.2}] [expr {abs($ratio2 - 1) < 0.1}]
 } -result {1 1}
 
-# Two mirror cells on one reference each take half of it, so a 1 to 4 cell gives 2
+# The load mirror's pattern in small, 5 reference units of one finger and outputs of 20, 4 and 2
+test mirror-ratios {each output of units 5 20 4 2 carries its count over the reference's within 3 %} -body {
+    set result [simulate mirror_ratios.sp {iout1 iout2 iout3}]
+    set misses {}
+    foreach name {iout1 iout2 iout3} count {20 4 2} {
+        set wanted [expr {0.5e-6 * $count / 5}]
+        set got [expr {-[dict get $result $name]}]
+        set error [expr {($got - $wanted) / $wanted}]
+        puts "mirror: $name [format %.4f [expr {$got * 1e6}]] uA for [format %.1f [expr {$wanted * 1e6}]] uA, [format %+.2f [expr {100 * $error}]] %"
+        if {abs($error) >= 0.03} {
+            lappend misses $name
+        }
+    }
+    set misses
+} -result {}
+
+# Two mirror cells on one reference each take half of it, so a cell of 1 to 4, 1 and 1 gives 2 on its out1
 test two-mirrors {a second mirror cell on the reference halves the first one's output} -body {
     set result [simulate two_mirrors.sp {iout1 iout2}]
     set ratio1 [expr {-[dict get $result iout1] / 0.5e-6}]

@@ -44,29 +44,74 @@ test kit-absent {a kit name not on this machine is refused} -body {
 } -result refused
 
 # Mirror parameters
-test mirror-mult-zero {an output of zero units is refused} -body {
-    refused {grove::mirror_check n 1 1 2 0} "mult: *"
+test mirror-units-one {a list of one count, a reference without an output, is refused} -body {
+    refused {grove::mirror_check n 1 1 2 4} "units: give the reference's unit count and one for each output, not '4'"
 } -result refused
-test mirror-mult-second-zero {a second output of zero units is refused} -body {
-    refused {grove::mirror_check n 1 1 2 {4 0}} "mult: *"
-} -result refused
-test mirror-mult-garbled {a word for mult is refused} -body {
-    refused {grove::mirror_check n 1 1 2 four} "mult: *"
-} -result refused
-test mirror-mult-empty {no output is refused} -body {
-    refused {grove::mirror_check n 1 1 2 {}} "mult: *"
-} -result refused
-test mirror-fingers-odd {odd fingers are refused} -body {
-    refused {grove::mirror_check n 1 1 3 4} "fingers: 3 must be even*"
-} -result refused
-test mirror-fingers-half {half units need fingers in fours} -body {
-    refused {grove::mirror_check n 1 1 2 3} "fingers: 2 must be a multiple of 4*"
-} -result refused
-test mirror-fingers-half-taken {fingers in fours take half units} -body {
-    grove::mirror_check n 1 1 4 3
+test mirror-units-two {a reference and one output are taken} -body {
+    grove::mirror_check n 1 1 2 {1 4}
 } -result nfet_g5v0d10v5
+test mirror-units-empty {no count at all is refused} -body {
+    refused {grove::mirror_check n 1 1 2 {}} "units: give the reference's*"
+} -result refused
+test mirror-units-zero-reference {a reference of zero units is refused} -body {
+    refused {grove::mirror_check n 1 1 2 {0 4}} "units: 0 must be 1 or more"
+} -result refused
+test mirror-units-zero-output {a second output of zero units is refused} -body {
+    refused {grove::mirror_check n 1 1 2 {1 4 0}} "units: 0 must be 1 or more"
+} -result refused
+test mirror-units-negative {a negative count is refused} -body {
+    refused {grove::mirror_check n 1 1 2 {5 -2}} "units: -2 must be 1 or more"
+} -result refused
+test mirror-units-garbled {a word for a count is refused} -body {
+    refused {grove::mirror_check n 1 1 2 {5 four}} "units: 'four' is not a whole number"
+} -result refused
+test mirror-units-fraction {a fraction of a unit is refused} -body {
+    refused {grove::mirror_check n 1 1 2 {5 4.5}} "units: '4.5' is not a whole number"
+} -result refused
+test mirror-units-brace {an unbalanced list is refused} -body {
+    refused {grove::mirror_check n 1 1 2 "\{5 4"} "units: give the reference's*"
+} -result refused
+test mirror-rows-zero {zero rows are refused} -body {
+    refused {grove::mirror_check n 1 1 2 {5 20} 0} "rows: 0 must be 1 or more"
+} -result refused
+test mirror-rows-negative {negative rows are refused} -body {
+    refused {grove::mirror_check n 1 1 2 {5 20} -3} "rows: -3 must be 1 or more"
+} -result refused
+test mirror-rows-word {a word for rows is refused} -body {
+    refused {grove::mirror_check n 1 1 2 {5 20} three} "rows: 'three' is not a whole number"
+} -result refused
+test mirror-rows-fraction {a fraction of a row is refused} -body {
+    refused {grove::mirror_check n 1 1 2 {5 20} 1.5} "rows: '1.5' is not a whole number"
+} -result refused
+test mirror-rows-over {one row more than there are units is refused} -body {
+    refused {grove::mirror_check n 1 1 2 {1 2} 4} "rows: 4 rows need at least 4 units, not 3"
+} -result refused
+test mirror-rows-at {as many rows as units are taken} -body {
+    grove::mirror_check n 1 1 2 {1 2} 3
+} -result nfet_g5v0d10v5
+test mirror-fingers-one {units of one finger are taken} -body {
+    grove::mirror_check n 4 8 1 {5 100 4 2} 3
+} -result nfet_g5v0d10v5
+test mirror-fingers-odd {units of three fingers are taken} -body {
+    grove::mirror_check p 1 1 3 {1 4}
+} -result pfet_g5v0d10v5
+test mirror-fingers-whole {two odd counts of two-finger units are taken in whole units} -body {
+    grove::mirror_check n 1 1 2 {1 3}
+} -result nfet_g5v0d10v5
+test mirror-fingers-half-taken {fingers in fours take half units} -body {
+    grove::mirror_check n 1 1 4 {1 3}
+} -result nfet_g5v0d10v5
+test mirror-halves {only units of fingers in fours are split} -body {
+    lmap fingers {1 2 3 4 6 8} {grove::mirror_halves $fingers}
+} -result {0 0 0 1 0 1}
+test mirror-fingers-zero {zero fingers are refused} -body {
+    refused {grove::mirror_check n 1 1 0 {1 4}} "fingers: *"
+} -result refused
 test mirror-w-below {a mirror W one grid step below the minimum is refused} -body {
-    refused {grove::mirror_check p 0.415 1 2 4} "W: *below*"
+    refused {grove::mirror_check p 0.415 1 2 {1 4}} "W: *below*"
+} -result refused
+test mirror-polarity {a mirror of unknown polarity is refused} -body {
+    refused {grove::mirror_check x 1 1 2 {1 4}} "polarity: *"
 } -result refused
 
 # Ring parameters

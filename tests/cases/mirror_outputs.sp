@@ -1,4 +1,4 @@
-* PMOS mirror with two outputs on one reference
+* PMOS mirror with two outputs on a reference of two units
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/netlist/tc_mirror_p.spice
 vdd vdd 0 3.3

@@ -5,8 +5,9 @@ vdd vdd 0 3.3
 iref vdd ref dc 0.5u
 vout1 out1 0 1.5
 vout2 out2 0 1.5
-x1 ref out1 0 mirror_n W=2 L=2 nf=2 mult=4
-x2 ref out2 0 mirror_n W=2 L=2 nf=2 mult=4
+vspare spare 0 1.5
+x1 ref out1 spare spare 0 mirror3_n W=2 L=2 nf=2 units0=1 units1=4 units2=1 units3=1
+x2 ref out2 spare spare 0 mirror3_n W=2 L=2 nf=2 units0=1 units1=4 units2=1 units3=1
 .control
 set num_threads=1
 op

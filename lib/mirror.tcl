@@ -172,6 +172,8 @@ proc grove::single_units {slots fingers L gates drains rail first size} {
 # Draw the mirror
 # Rows are stacked upwards, each turned against the one below, so that neighbouring rows share a
 # rail or face each other with their buses. Met2 risers at the right join each net across rows.
+# A tap under every rail ties the body to the source rail, so that no row is out of a tap's reach
+# for the latch-up rules however many rows there are.
 
 proc grove::mirror {polarity W L fingers units {rows 1}} {
     grove::mirror_check $polarity $W $L $fingers $units $rows
@@ -222,7 +224,7 @@ proc grove::mirror {polarity W L fingers units {rows 1}} {
         } else {
             set segments [list [grove::unit_row $slots $per_slot $L $gates $drains $rail]]
         }
-        set placement [dict create base $base turned [expr {$row % 2}] labels [expr {$row == 0}]]
+        set placement [dict create base $base turned [expr {$row % 2}] labels [expr {$row == 0}] taps 1]
         lappend outlines [grove::fet_row $polarity $W $segments $devices $rail $placement]
 
         # Lift the next row onto this row's rail, or clear of its buses

@@ -273,12 +273,13 @@ proc grove::row_levels {W buses} {
 # Draw a row of fingers
 # Each segment is one diffusion, its strip nets alternating with gates of the form {net L}.
 # A strip or gate on the rail net goes down to the rail, any other goes up to its bus.
-# The placement may lift the row by base grid units, turn it upside down and leave its pins unlabelled.
+# The placement may lift the row by base grid units, turn it upside down, leave its pins unlabelled and
+# tap the body under the rail, which only a row whose rail is also its body may ask for.
 
 proc grove::fet_row {polarity W segments buses rail {placement {}}} {
     variable flip
     variable lift
-    set placement [dict merge {base 0 turned 0 labels 1} $placement]
+    set placement [dict merge {base 0 turned 0 labels 1 taps 0} $placement]
     set types [grove::types $polarity]
     set levels [grove::row_levels $W $buses]
     set width [dict get $levels width]
@@ -340,6 +341,7 @@ proc grove::fet_row {polarity W segments buses rail {placement {}}} {
     set rail_top [dict get $levels rail_top]
     set rail_bottom [dict get $levels rail_bottom]
     set rail_middle [expr {($rail_bottom + $rail_top) / 2}]
+    set tap_half [expr {$contact / 2 + [grove::rule tap_surround]}]
     set bus_y [dict get $levels buses]
     set top [dict get $levels top]
     set left_edge [expr {-$pitch}]
@@ -352,7 +354,8 @@ proc grove::fet_row {polarity W segments buses rail {placement {}}} {
     }
     if {$polarity eq "p"} {
         set well [grove::rule well_surround]
-        grove::paint nwell -$well -$well [expr {$right + $well}] [expr {$width + $well}]
+        set well_bottom [expr {[dict get $placement taps] ? $rail_middle - $tap_half - $well : -$well}]
+        grove::paint nwell -$well $well_bottom [expr {$right + $well}] [expr {$width + $well}]
     }
 
     # Paint each gate and contact it to the rail or its bus
@@ -407,6 +410,17 @@ proc grove::fet_row {polarity W segments buses rail {placement {}}} {
         if {$labels} {
             grove::pin $bus metal1 $left_edge $b1 [expr {$left_edge + $metal}] $b2
         }
+    }
+
+    # Tap the body under the rail
+    if {[dict get $placement taps]} {
+        set tap_surround [grove::rule tap_surround]
+        set tap_bottom [expr {$rail_middle - $tap_half}]
+        set tap_top [expr {$rail_middle + $tap_half}]
+        grove::paint [dict get $types tap] 0 $tap_bottom $right $tap_top
+        grove::paint locali 0 $tap_bottom $right $tap_top
+        grove::paint [dict get $types tap_contact] $tap_surround [expr {$rail_middle - $contact / 2}] \
+            [expr {$right - $tap_surround}] [expr {$rail_middle + $contact / 2}]
     }
 
     # Report the outline in drawn coordinates

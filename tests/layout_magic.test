@@ -137,13 +137,16 @@ foreach {name polarity W L fingers units rows types} {
     drc_halves n 1 1 4 {1 2} 2 p
     drc_load n 4 8 1 {5 100 4 2} 3 p
     drc_seven p 0.42 0.5 1 {1 1 1 1 1 1 1} 4 {n p}
+    drc_tall n 4 8 1 {5 100 4 2} 5 p
+    drc_tall_p p 4 8 1 {5 100 4 2} 7 {n p}
+    drc_single_row n 1 1 1 {1 2} 1 p
 } {
     test mirror-$name "a ringed mirror of [join $units :] in $rows rows of $fingers fingers is clean" -body {
         ringed_errors tc_$name [grove::mirror $polarity $W $L $fingers $units $rows] $types
     } -result {}
 }
-test mirror-drc-tall {five rows of 4 um units put the middle row out of a ring tap's reach} -body {
-    dict keys [ringed_errors tc_drc_tall [grove::mirror n 4 8 1 {5 100 4 2} 5] p]
+test ringed-errors-seen {the ringed check sees a diffusion out of the ring's reach} -body {
+    dict keys [ringed_errors tc_drc_wide [grove::transistor n 40 1 40 1] p]
 } -result {{N-diff distance to P-tap must be < 15.0um (LU.2)}}
 
 puts "layout: drawing pairs, cascodes and transistors"

@@ -30,18 +30,16 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Primitives
 
-Each generator is a Tcl proc that draws a new Magic cell named after its parameters and returns the name. Sizes are in micrometres on the 5 nm grid. A generator refuses a W or L below the kit's minimum, a size off the grid, zero or negative fingers or mult, a word where a number belongs and an unknown polarity, and names the parameter in its error.
+Each generator is a Tcl proc that draws a new Magic cell named after its parameters and returns the name. Sizes are in micrometres on the 5 nm grid. A generator refuses a W or L below the kit's minimum, a size off the grid, zero or negative fingers, mult, units or rows, a word where a number belongs and an unknown polarity, and names the parameter in its error.
 
 | Primitive | Call | Result |
 |---|---|---|
 | Guard ring | `grove::guardring type W L fingers mult` | a closed tap loop around a W by L opening, fingers contact rows across, mult concentric rings joined on met1; type p ties to vss, type n ties to vdd and fills its n-well |
-| Current mirror | `grove::mirror polarity W L fingers mult` | a reference unit and outputs of mult units in one common-centroid row, each unit fingers fingers of W by L, with a dummy at each end tied to the source rail |
+| Current mirror | `grove::mirror polarity W L fingers units ?rows?` | a reference and its outputs, units giving the reference's unit count first and then each output's, common-centroid over rows rows (1 unless given), each unit fingers fingers of W by L, with a dummy at each end of every row tied to the source rail |
 | Differential pair | `grove::diffpair polarity W L fingers mult` | devices A and B of mult units each, or of {multA multB} units, in A B B A order on a shared source, with a dummy at each end tied to the source |
 | Cascode pair | `grove::cascode polarity W L fingers mult ?Lc?` | a lower device of length L and an upper device of length Lc (L unless given), fingers times mult fingers each, stacked on one diffusion, with a dummy at each end tied to the source |
 | Transistor | `grove::transistor polarity W L fingers mult` | one device of fingers times mult fingers, any count, with a shorted dummy at each end on its own diffusion, tied to the body rail |
 | MIM array | `grove::mimarray W L fingers mult` | fingers columns by mult rows of cap_mim_m3_1 units with W by L um plates, inside a ring of dummy units, bottom plates on met3 and top plates on met4 |
-
-A mirror's mult is a list with one unit count for each output, so all outputs share one reference diode. Units begin and end on the shared source, so fingers must be even. Where two devices have odd unit counts, the order splits every unit in two, and fingers must then be a multiple of 4.
 
 Each primitive has these ports.
 
@@ -59,11 +57,39 @@ A cascode row runs source, lower gate, middle strip, upper gate, drain, upper ga
 
 A transistor's end dummies stand on their own short diffusions with the gate and both sides on b, so LVS drops them whatever the finger count. A dummy that shared the device's end strip would be a device from s, or from d for an odd count, to b, which LVS keeps. The body of every device is the well or substrate, which the guard ring around the primitive ties. In a test cell, `grove::tie_rail` joins the b rail to that ring.
 
-Each primitive and polarity has a symbol and a parameterised schematic in xschem/, such as diffpair_n, cascode_p and transistor_n, with the parameters W, L, nf and mult, and Lc for the cascode. W is the width of one finger, and the schematics give each device the junction areas and perimeters of the drawn strips for that finger width. The pair and cascode symbols add a body pin b that the layout lacks, and you join it to the net of the ring around the primitive. The pair's symbol takes one mult for both devices.
+Each primitive and polarity has a symbol and a parameterised schematic in xschem/, such as diffpair_n, cascode_p and transistor_n, with the parameters W, L, nf and mult, and Lc for the cascode. The mirror has one for each count of outputs from 1 to 6, mirror1_n to mirror6_p, described in the section Current mirror. W is the width of one finger, and the schematics give each device the junction areas and perimeters of the drawn strips for that finger width. The pair and cascode symbols add a body pin b that the layout lacks, and you join it to the net of the ring around the primitive. The pair's symbol takes one mult for both devices.
 
-Inside a transistor primitive you find li and met1. The source rail is a horizontal met1 line at the bottom (NMOS) or top (PMOS), and the gate and drain buses are met1 lines on the other side, each labelled at its left end. Between primitives, route met2 vertically and met3 horizontally.
+Inside a primitive you find li and met1, and met2 risers in a mirror of several rows. The source rail is a horizontal met1 line at the bottom (NMOS) or top (PMOS), and the gate and drain buses are met1 lines on the other side, each labelled at its left end. Between primitives, route met2 vertically and met3 horizontally.
 
-lib/tech.tcl holds the rules and drawing helpers that the generators share, among them `grove::fet_row`, which draws every row. You give it the nets of the strips and gates, diffusion by diffusion, and each gate its own length. A strip or gate on the rail net goes down to the rail, and any other goes up to its net's bus through a contact on each gate finger.
+lib/tech.tcl holds the rules and drawing helpers that the generators share, among them `grove::fet_row`, which draws every row. You give it the nets of the strips and gates, diffusion by diffusion, and each gate its own length. A strip or gate on the rail net goes down to the rail, and any other goes up to its net's bus through a contact on each gate finger. A placement can lift the row, turn it upside down, leave its pins unlabelled and tap the body under the rail. Only the mirror asks for the tap, because only its rail is also the body's net.
+
+## Current mirror
+
+A mirror's units is a list of unit counts, the reference's first and then one for each output, such as {5 100 4 2} for the CSA's load mirror. All outputs share the one reference diode, and every unit has the same W, L and fingers. The mirror refuses a list of one count, because a reference alone mirrors nothing, and more rows than units. The nets are ref, then out for a single output or out1, out2 and so on, and the rail vss (NMOS) or vdd (PMOS). The schematic symbols name a single output out1 where the layout names it out.
+
+The units fill rows of equal length. Their order, read row by row, reads the same backwards, so the array is point-symmetric about its centre and every device with an even count has its centroid there. `grove::mirror_order units ?rows? ?halves?` gives the order, with d for a filler. A palindrome has one middle slot at most, so it centres one odd count, and only in an odd number of rows. Choose an odd number of rows for a list with one odd count. {5 100 4 2} in 3 rows, for example, centres every device. The parity also decides these cases.
+
+| Case | Order |
+|---|---|
+| Two odd counts, or one odd count in an even number of rows, with fingers a multiple of 4 | every unit is split in two halves, each beginning and ending on the source |
+| The same with other fingers | whole units, the middle slot to the smallest odd count, the other odd counts in pairs of opposite slots nearest the centre, each missing it by a fraction of a slot (0.14 slot for {5 20 4 2} in 2 rows) |
+| Units that do not fill the rows | fully shorted filler units in the first and last slots, with one more column where that lets every count be centred |
+
+A unit of an even number of fingers begins and ends on the source, and the units of a row share their end strips on one diffusion. A unit of an odd number of fingers, such as the load mirror's one finger of 4/8 um, ends on its drain, so it cannot share that strip with the next unit. Each such unit therefore stands on its own diffusion, source, gate, drain. Units in the order's second half are drawn drain first, so the array stays point-symmetric and each device with an even count has as many units of each orientation. The end dummies stand on their own diffusions with the gate and both sides on the rail. LVS drops a dummy only when its drain, gate and source are all on one net. A dummy that shared a unit's drain strip would be a real device from that output to the rail, which no parameterised schematic can show.
+
+Pairing the units of one device on a shared drain would save the breaks. It would still leave a lone unit of every odd count on a diffusion of its own, so the units of one device would stand in different surroundings. Separate diffusions give every unit the same surroundings at this cost.
+
+| Cost | Value |
+|---|---|
+| Pitch of a unit of one 4/8 um finger | 8.88 um on its own diffusion, against 8.29 um a finger on a shared one |
+| Load mirror {5 100 4 2} in 3 rows of 4/8 um units, 111 fingers | 350.2 by 24.5 um, against 336.1 by 24.5 um for {2 50 2 2} in units of two fingers, 112 fingers on shared diffusions |
+| Row of eight one-finger 4/0.5 um units | 14.70 um long, against 9.39 um for four two-finger units |
+| Drain junction of a unit | a whole 0.29 um strip, which the schematic's ad and pd for nf = 1 already give |
+| Orientation | an odd count has one unit more drawn source first |
+
+Rows stack upwards, and each row is turned upside down against the one below, so that two neighbouring rows share a rail or face each other with their buses. A tap row under every rail ties the body to the rail, so every diffusion is within its own row's height of a tap and the latch-up rules hold for any number of rows. In one run without these taps, the load mirror inside a plain ring met them in 3 rows but failed LU.2 in 5. All PMOS rows stand in one n-well. In a mirror of several rows, met2 risers at the right end, one for each net at a 0.6 um pitch, join every row's buses and rails. The pins stay at the left end of the first row on met1. The outline gives each row and, for each net, its riser as {x low high}, so that a cell can bring a net out along its riser, as the test cells do.
+
+The schematics come in one symbol and schematic for each count of outputs from 1 to 6, mirror1_n.sym to mirror6_p.sch. Their pins are ref, out1 to outN and vss or vdd, and their parameters W, L, nf and units0 to unitsN, units0 being the reference's count. Each device is one kit device with W={W*nf}, nf={nf} and mult={unitsK}. `tclsh xschem/mirrors.tcl` writes them all, and tests/mirrors.test fails when a committed file differs from what the script writes, so change the script rather than the files.
 
 ## MIM array
 
@@ -87,14 +113,14 @@ Each dummy has both plates on `bottom`, so the LVS drops it as a shorted device.
 |---|---|---|
 | tc_ring_p | NMOS, 2 fingers of 2/1 um, in a p-tap ring | d g s vss |
 | tc_ring_n | PMOS, 2 fingers of 2/1 um, in an n-tap ring, inside a p-tap ring | d g s vdd vss |
-| tc_mirror_n | NMOS mirror 1 to 4, units of 2 fingers of 2/2 um, in a p-tap ring | ref out vss |
-| tc_mirror_p | PMOS mirror 1 to 2 and 1, units of 4 fingers of 2/2 um, in an n-tap ring inside a p-tap ring | ref out1 out2 vdd vss |
+| tc_mirror_n | NMOS mirror of units {5 20 4 2}, the load mirror's pattern in small, one 4/8 um finger a unit, in 3 rows, in a p-tap ring | ref out1 out2 out3 vss |
+| tc_mirror_p | PMOS mirror of units {2 4 2}, units of 2 fingers of 2/2 um, in 2 rows, in an n-tap ring inside a p-tap ring | ref out1 out2 vdd vss |
 | tc_diffpair | NMOS pair, 2 units each of 2 fingers of 2/1 um, in a p-tap ring | ga gb da db s vss |
 | tc_cascode | PMOS cascode, 2 units of 4 fingers of 5 um, L 0.5 um and Lc 1.5 um, source tied to an n-tap ring inside a p-tap ring | g m gc d vdd vss |
 | tc_transistor | PMOS, one finger of 0.42/4 um, body tied to an n-tap ring inside a p-tap ring | g d s vdd vss |
 | tc_mimarray | MIM array of 2 by 1 units of 2.4 by 2.4 um, in a p-tap ring | top bottom vss |
 
-Each cell is drawn by cells/CELL.tcl and has a schematic xschem/CELL.sch. `grove::ringed_cell name primitive types` starts such a cell: it places the primitive inside rings of the types you give from the inside out, `p` around an NMOS or `{n p}` around a PMOS in its well, labels vss on the outer ring and returns the box of each ring. Ports are labelled on met2 at the cell edge, and the substrate tie `vss` on the outer ring's met1. tc_mimarray is the exception, with `top` on met4 and `bottom` on met3 at the cell edge, carried over the ring. The committed LEF views in lef/ must equal the ones that `make` writes into build/lef/.
+Each cell is drawn by cells/CELL.tcl and has a schematic xschem/CELL.sch. `grove::ringed_cell name primitive types` starts such a cell: it places the primitive inside rings of the types you give from the inside out, `p` around an NMOS or `{n p}` around a PMOS in its well, labels vss on the outer ring and returns the box of each ring. Ports are labelled on met2 at the cell edge, and the substrate tie `vss` on the outer ring's met1. The mirror test cells bring each net out along its riser. tc_mimarray is the exception, with `top` on met4 and `bottom` on met3 at the cell edge, carried over the ring. The committed LEF views in lef/ must equal the ones that `make` writes into build/lef/.
 
 ## Sizing
 
@@ -111,6 +137,16 @@ sizing/gmid.tcl sweeps both thick-oxide devices at seven lengths and five corner
 ## Tests
 
 `make test` runs tests/run.tcl, which runs every tests/*.test file, those named *_magic.test inside Magic. It prints each failure and the lines that the tests print, and ends with a line of the form `N passed, N failed`. A case listed in tests/misses still counts as failed but does not fail the run.
+
+tests/mirror_sim.test simulates the schematic netlists of the mirror test cells at tt in ngspice with 0.5 uA into ref and the outputs held at 1.5 V. Each output of tc_mirror_n must carry its count over the reference's within 3 %, and tc_mirror_p's outputs 2 and 1 times the reference within 10 %. tests/layout_magic.test rings mirrors of one to seven rows and finds no error under Magic's full rules. The figures below are from `tclsh tests/run.tcl` in a worktree at commit 4d73cb8.
+
+| Output | Wanted | Simulated |
+|---|---|---|
+| tc_mirror_n out1, 20 units | 2.0 uA | 2.0139 uA, +0.70 % |
+| tc_mirror_n out2, 4 units | 0.4 uA | 0.4028 uA, +0.70 % |
+| tc_mirror_n out3, 2 units | 0.2 uA | 0.2014 uA, +0.70 % |
+| tc_mirror_p out1, 4 units | 1.0 uA | 1.067 uA, +6.7 % |
+| tc_mirror_p out2, 2 units | 0.5 uA | 0.533 uA, +6.7 % |
 
 Files named *_extracted.test read the netlists that the sign-off extracts, so `make check` runs them after it with `make test-extracted`. tests/mim_extracted.test simulates the extracted tc_mimarray at tt in ngspice and compares the capacitance between `top` and `bottom` with a hand calculation from the kit's terms, C = ca (W + dw)(L + dw) for each unit. It passes within 5 %. The figures below are from `bash .ci/run` on a clean clone of commit b2766f4.
 

@@ -1,0 +1,8 @@
+# Configuration without [spice] options
+
+[[bench]]
+name = "supply"
+options = "not these"
+
+[spice]
+include = []

@@ -121,3 +121,14 @@ Files named *_extracted.test read the netlists that the sign-off extracts, so `m
 | Hand total | 26.010 fF |
 | Simulated | 26.534 fF |
 | Wiring, simulated minus the devices | 0.524 fF, or 2.02 % |
+
+tests/benches.test runs benches/supply.sp and benches/startup.sp unchanged on stand-in CSAs of ideal elements from tests/cases/benches, with `.param vdd=3.3` and the stand-in put before the deck as signoff does. The start-up stand-in moves out only inside the bench's window, 1.01 ms to 1.11 ms, apart from a 20 mV pulse that ends at 1.006 ms, so that a window that opens early reads 20 mV.
+
+| Figure | Stand-in | Expected |
+|---|---|---|
+| idd_ua | 3.3 V over 330 kOhm, with the 0.5 uA reference | 10.5 |
+| rf_gohm | 5 GOhm from in to out | 5, within 1 % |
+| startup_error_mv | out 11 mV above and 4 mV below its operating point, and the reverse | 11 |
+| startup_error_mv | out 9 mV above and 3 mV below its operating point, and the reverse | 9 |
+
+tests/rshunt.test runs build/netlist/csa.spice at tt with the kit's models and the [spice] options of signoff/csa.toml, and again without rshunt. It fails when the quiescent out minus in moves by 1 mV or more.

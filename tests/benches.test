@@ -77,16 +77,16 @@ test standin-floating {a stand-in without a DC path at in and out fails} -body {
 
 # Output that cannot be read
 test output-missing {a missing ngspice output fails} -body {
-    refused {spice_output [file join $cases nowhere.log]} "spice_output: no file at *nowhere.log"
+    refused {spice_output [file join $cases nowhere.out]} "spice_output: no file at *nowhere.out"
 } -result refused
 test output-no-figure {an output without rf_gohm fails} -body {
-    refused {figures [spice_output [file join $cases supply_missing.log]] {idd_ua rf_gohm}} "figures: ngspice printed no rf_gohm"
+    refused {figures [spice_output [file join $cases supply_missing.out]] {idd_ua rf_gohm}} "figures: ngspice printed no rf_gohm"
 } -result refused
 test output-garbled {an output with a garbled rf_gohm fails} -body {
-    refused {figures [spice_output [file join $cases supply_garbled.log]] {idd_ua rf_gohm}} "figures: rf_gohm = '*' is not a number"
+    refused {figures [spice_output [file join $cases supply_garbled.out]] {idd_ua rf_gohm}} "figures: rf_gohm = '*' is not a number"
 } -result refused
 test output-nan {an output with a start-up error of nan fails} -body {
-    refused {figures [spice_output [file join $cases startup_nan.log]] startup_error_mv} "figures: startup_error_mv = 'nan' is not a number"
+    refused {figures [spice_output [file join $cases startup_nan.out]] startup_error_mv} "figures: startup_error_mv = 'nan' is not a number"
 } -result refused
 
 cleanupTests

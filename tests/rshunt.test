@@ -74,7 +74,7 @@ proc rshunt_compare {with without} {
 # Compare two stored outputs
 proc compare_cases {with without} {
     global cases
-    set result [rshunt_compare [text_of [file join $cases $with.log] compare_cases] [text_of [file join $cases $without.log] compare_cases]]
+    set result [rshunt_compare [text_of [file join $cases $with.out] compare_cases] [text_of [file join $cases $without.out] compare_cases]]
     puts "rshunt: $with to $without shifts by [format %.4f [dict get $result shift_mv]] mV"
     return [list [format %.4f [dict get $result shift_mv]] [dict get $result holds]]
 }

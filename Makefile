@@ -25,10 +25,11 @@ GMID_PLOTS := efficiency gain frequency
 GUIDE_PLOTS := $(foreach device,$(GMID_DEVICES),$(GMID_PLOTS:%=doc/sizing/$(device)_tt_%.png))
 
 .PHONY: all layouts netlists tables plots sizing test test-extracted check clean
-all: layouts netlists tables sizing core-check
+all: layouts netlists tables sizing core-check margins
 
 include mk/xschem.mk
 include mk/sizing.mk
+include mk/margins.mk
 
 layouts: $(GDS)
 

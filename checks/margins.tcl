@@ -361,6 +361,9 @@ proc margins::values {path names} {
 proc margins::check_log {path} {
     set text [read_text $path "ngspice log"]
     set errors [regexp -all -inline -line {^.*(?:[Ee]rror|aborted|imestep too small|ingular matrix|failed).*$} $text]
+    if {[llength $errors] > 3} {
+        error "margins: ngspice reported '[join [lrange $errors 0 2] {' and '}]' and [expr {[llength $errors] - 3}] more in $path"
+    }
     if {[llength $errors]} {
         error "margins: ngspice reported '[join $errors {' and '}]' in $path"
     }
@@ -461,6 +464,38 @@ proc margins::read_table {path} {
         error "margins: $path holds no rows"
     }
     return $rows
+}
+
+# Read a levels table
+proc margins::read_levels {path} {
+    variable level_columns
+    variable nodes
+    set columns [concat $level_columns [lmap node $nodes {string cat $node _v}]]
+    set lines [split [string trim [read_text $path "levels table"]] \n]
+    if {[lindex $lines 0] ne [join $columns ,]} {
+        error "margins: $path does not begin with the header [join $columns ,]"
+    }
+    set levels {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $columns]} {
+            error "margins: line $number of $path has [llength $fields] fields, not [llength $columns]"
+        }
+        set row {}
+        foreach column $columns value $fields {
+            if {$column ne "corner"} {
+                number $value "$column on line $number of $path"
+            }
+            dict set row $column $value
+        }
+        dict set levels [dict get $row corner] $row
+    }
+    if {[dict size $levels] == 0} {
+        error "margins: $path holds no rows"
+    }
+    return $levels
 }
 
 # Check every corner and write the tables

@@ -1,0 +1,6 @@
+# Specification without corners
+
+[[spec]]
+name = "supply_current"
+figure = "supply.idd_ua"
+max = 12

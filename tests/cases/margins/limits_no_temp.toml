@@ -1,0 +1,6 @@
+# Corners without a temperature
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3

@@ -1,0 +1,4 @@
+# Sign-off without simulator options
+
+[spice]
+models = "sky130"

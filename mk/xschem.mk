@@ -24,11 +24,12 @@ $(XSCHEM_NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch
 
 # Netlist the CSA with the committed sizes
 # Check the sizes first and read the netlist after, because xschem writes a question mark for a value it cannot evaluate and goes on.
+# Remove the netlist when the sizes fail, so that none made from other sizes is left behind.
 $(XSCHEM_NETLIST_DIR)/csa.spice: xschem/csa.sch xschem/csa_values.tcl $(CSA_SIZES) $(wildcard xschem/*.sym xschem/*.sch)
 	@test -f "$(XSCHEM_RC)" || { echo "xschem: no xschemrc at '$(XSCHEM_RC)', check PDK_ROOT" >&2; exit 1; }
 	@mkdir -p $(HOME)/.xschem $(@D)
 	@echo "xschem: netlisting csa with $(CSA_SIZES)"
-	@tclsh xschem/csa_values.tcl $(CSA_SIZES)
+	@tclsh xschem/csa_values.tcl $(CSA_SIZES) || { rm -f $@; exit 1; }
 	@$(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) \
 		--tcl '$(XSCHEM_TCL); source $(XSCHEM_DIR)/csa_values.tcl; csa_values::load $(abspath $(CSA_SIZES))' \
 		-o $(abspath $(@D)) -N $(@F) -l $(@D)/csa.log $< >/dev/null 2>&1 \

@@ -504,6 +504,10 @@ proc margins::check {limits signoff netlist folder} {
     variable nodes
     variable table_columns
     variable level_columns
+
+    # Remove the last tables, so that a failed check leaves none to read
+    file delete [file join $folder margins.csv] [file join $folder levels.csv]
+
     set names [roles $netlist]
     say "$netlist gives every device its role, [dict size $names] MOSFETs"
     set corners [corners $limits]
@@ -521,6 +525,9 @@ proc margins::check {limits signoff netlist folder} {
             lappend rows [dict create corner $name device $device instance $instance.$inner role $role region $region \
                 id_ua [format %.5g [expr {abs([dict get $figures ${device}_id]) * 1e6}]] \
                 vds_v [format %.4f $vds] vdsat_v [format %.4f $vdsat] margin_v [format %.4f [margin $vds $vdsat]]]
+        }
+        if {[dict get $figures mf_gds] <= 0} {
+            error "margins: corner $name gives Mf a gds of [dict get $figures mf_gds] S"
         }
         set level [list $name [format %.4f [expr {[dict get $figures idd] * 1e6}]] \
             [format %.4f [expr {[dict get $figures rf_ac] * 1e-9}]] \
@@ -543,7 +550,6 @@ proc margins::check {limits signoff netlist folder} {
     }
 
     # Hold the saturated devices
-    # Write no table from a failed check, so that make runs it again.
     set out [unsaturated $rows]
     if {[llength $out]} {
         error "margins: out of saturation: [join $out {, }]"

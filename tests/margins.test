@@ -102,6 +102,22 @@ test run-failed {a run that asks for a device the netlist lacks fails} -body {
     file delete -force $folder
 } -result refused
 
+# The script with a missing netlist
+test script-missing-netlist {the script stops on a missing netlist and leaves no table} -setup {
+    set folder [file join [configure -tmpdir] margins_script]
+    file mkdir $folder
+    set channel [open [file join $folder margins.csv] w]
+    puts $channel "corner,device"
+    close $channel
+} -body {
+    set status [catch {exec tclsh [file join $root checks margins.tcl] [file join $root signoff csa.limits.toml] \
+        [file join $root signoff csa.toml] [file join $cases none.spice] $folder 2>@1} output]
+    list $status [string match "margins: no CSA netlist at *none.spice, run make *" [lindex [split $output \n] 0]] \
+        [file exists [file join $folder margins.csv]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 0}
+
 # Least and greatest picks in both orders
 test least-second-lower {the lower margin wins when it comes second} -body {
     margins::extreme [list [row tt m1 saturation 0.30] [row ss_cold m1 saturation 0.20] [row tt m2 saturation 0.10]] m1 least

@@ -22,10 +22,19 @@ $(XSCHEM_NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch
 		-o $(abspath $(@D)) -N $(@F) -l $(@D)/$*.log $< >/dev/null 2>&1 \
 		|| { cat $(@D)/$*.log >&2; rm -f $@; exit 1; }
 
+# Record the name of the sizes file
+# Rewrite the record only when the name changes, so that pointing CSA_SIZES back at an older file netlists the CSA again.
+$(XSCHEM_NETLIST_DIR)/csa.inputs: csa-inputs
+	@mkdir -p $(@D)
+	@echo '$(CSA_SIZES)' | cmp -s - $@ || echo '$(CSA_SIZES)' > $@
+
+.PHONY: csa-inputs
+csa-inputs:
+
 # Netlist the CSA with the committed sizes
 # Check the sizes first and read the netlist after, because xschem writes a question mark for a value it cannot evaluate and goes on.
 # Remove the netlist when the sizes fail, so that none made from other sizes is left behind.
-$(XSCHEM_NETLIST_DIR)/csa.spice: xschem/csa.sch xschem/csa_values.tcl $(CSA_SIZES) $(wildcard xschem/*.sym xschem/*.sch)
+$(XSCHEM_NETLIST_DIR)/csa.spice: xschem/csa.sch xschem/csa_values.tcl $(CSA_SIZES) $(XSCHEM_NETLIST_DIR)/csa.inputs $(wildcard xschem/*.sym xschem/*.sch)
 	@test -f "$(XSCHEM_RC)" || { echo "xschem: no xschemrc at '$(XSCHEM_RC)', check PDK_ROOT" >&2; exit 1; }
 	@mkdir -p $(HOME)/.xschem $(@D)
 	@echo "xschem: netlisting csa with $(CSA_SIZES)"

@@ -497,7 +497,7 @@ proc sizing::bias_network {pfet nfet pfet_body lengths m1_length m1_fingers m2_l
         cascode_sink [margin $vcp $m4] \
         replica_sink [margin $vfb $m4] \
         vcp_diode [margin [dict get $top_diode vgs] $top_diode] \
-        vcp_copy [margin [expr {$y - $vcn}] $top_diode] \
+        vcn_copy_diode [margin [expr {$y - $vcn}] $top_diode] \
         vcn_diode [margin [dict get $bottom_diode vgs] $bottom_diode] \
         replica_input [margin [dict get $copy vgs] $copy] \
         replica_feedback [margin [dict get $feedback_copy vgs] $feedback_copy]]

@@ -8,10 +8,6 @@ puts "csa_bias: comparing the simulated bias at tt with the sizing's predictions
 
 set cases [file join $root tests cases margins]
 
-# Name the simulated device of each predicted margin
-# The sizing calls the cascode of the vcn copy vcp_copy.
-set simulated_names {vcp_copy vcn_copy_diode}
-
 # Read the bias predictions
 proc bias_predictions {path} {
     if {![file readable $path]} {
@@ -73,9 +69,8 @@ set levels [dict get [margins::read_levels [file join $root build csa levels.csv
 
 # Compare every predicted margin within 20 %
 dict for {name value} $predictions {
-    if {![regexp {^margin_(.+)$} $name -> predicted_name]} continue
-    set device [expr {[dict exists $simulated_names $predicted_name] ? [dict get $simulated_names $predicted_name] : $predicted_name}]
-    test bias-margin-$predicted_name "predicted margin of $predicted_name within 20 % of $device at tt" -body {
+    if {![regexp {^margin_(.+)$} $name -> device]} continue
+    test bias-margin-$device "predicted margin of $device within 20 % at tt" -body {
         if {![dict exists $simulated $device]} {
             error "csa_bias: the margins table has no device $device"
         }

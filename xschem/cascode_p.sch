@@ -17,12 +17,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -40 0 0 {name=M1
 W=\{W*nf\}
 L=\{L\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{mult\}
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -31,12 +31,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 60 0 0 {name=M2
 W=\{W*nf\}
 L=\{Lc\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{mult\}
 model=pfet_g5v0d10v5
 spiceprefix=X

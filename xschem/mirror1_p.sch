@@ -25,12 +25,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 0 0 1 {name=M0
 W=\{W*nf\}
 L=\{L\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{units0\}
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -39,12 +39,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 0 0 0 {name=M1
 W=\{W*nf\}
 L=\{L\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{units1\}
 model=pfet_g5v0d10v5
 spiceprefix=X

@@ -37,12 +37,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 0 0 1 {name=M0
 W=\{W*nf\}
 L=\{L\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{units0\}
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -51,12 +51,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 0 0 0 {name=M1
 W=\{W*nf\}
 L=\{L\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{units1\}
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -65,12 +65,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=M2
 W=\{W*nf\}
 L=\{L\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{units2\}
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -79,12 +79,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=M3
 W=\{W*nf\}
 L=\{L\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{units3\}
 model=pfet_g5v0d10v5
 spiceprefix=X

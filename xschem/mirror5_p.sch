@@ -49,12 +49,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 0 0 1 {name=M0
 W=\{W*nf\}
 L=\{L\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{units0\}
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -63,12 +63,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 0 0 0 {name=M1
 W=\{W*nf\}
 L=\{L\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{units1\}
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -77,12 +77,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=M2
 W=\{W*nf\}
 L=\{L\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{units2\}
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -91,12 +91,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=M3
 W=\{W*nf\}
 L=\{L\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{units3\}
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -105,12 +105,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=M4
 W=\{W*nf\}
 L=\{L\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{units4\}
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -119,12 +119,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 0 0 0 {name=M5
 W=\{W*nf\}
 L=\{L\}
 nf=\{nf\}
-ad="'int((nf+1)/2) * W * 0.29'"
-pd="'2*int((nf+1)/2) * (W + 0.29)'"
-as="'int((nf+2)/2) * W * 0.29'"
-ps="'2*int((nf+2)/2) * (W + 0.29)'"
-nrd="'0.29 / (W * nf)'"
-nrs="'0.29 / (W * nf)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
 mult=\{units5\}
 model=pfet_g5v0d10v5
 spiceprefix=X

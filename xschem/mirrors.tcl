@@ -93,7 +93,8 @@ proc pin_box {name x y direction} {
 }
 
 # Write one kit device of units unit counts
-# Keep the junction terms of the other primitives' schematics, for strips of 0.29 um.
+# Write the junction terms as the kit's own template does, for strips of 0.29 um.
+# ngspice evaluates these quoted terms inside the kit's subcircuit, where W is the whole width, so they divide W by nf.
 
 proc device {name x mirrored units polarity} {
     set kit [expr {$polarity eq "n" ? "nfet_g5v0d10v5" : "pfet_g5v0d10v5"}]
@@ -102,12 +103,12 @@ proc device {name x mirrored units polarity} {
         "W=\\{W*nf\\}" \
         "L=\\{L\\}" \
         "nf=\\{nf\\}" \
-        "ad=\"'int((nf+1)/2) * W * 0.29'\"" \
-        "pd=\"'2*int((nf+1)/2) * (W + 0.29)'\"" \
-        "as=\"'int((nf+2)/2) * W * 0.29'\"" \
-        "ps=\"'2*int((nf+2)/2) * (W + 0.29)'\"" \
-        "nrd=\"'0.29 / (W * nf)'\"" \
-        "nrs=\"'0.29 / (W * nf)'\"" \
+        "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"" \
+        "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"" \
+        "as=\"'int((nf+2)/2) * W/nf * 0.29'\"" \
+        "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"" \
+        "nrd=\"'0.29 / W'\"" \
+        "nrs=\"'0.29 / W'\"" \
         "mult=\\{$units\\}" \
         "model=$kit" \
         "spiceprefix=X" \

@@ -6,26 +6,34 @@ namespace eval margins {
     # Every MOSFET of the CSA by role
     # Each row gives the name, the instance and its primitive, the kit device inside it, the drain, gate, source and body nets, the intended region and the role.
     variable devices {
-        m1               x1  cascode_p    xm1 pfet {input_drain in vdd vdd}        saturation "input device"
-        m2               x1  cascode_p    xm2 pfet {out vcp input_drain vdd}       saturation "input cascode"
-        m3               x2  transistor_n xm1 nfet {out vcn load_source vss}       saturation "load cascode"
-        reference        x3  mirror3_n    xm0 nfet {ibias ibias vss vss}           saturation "mirror reference"
-        m4               x3  mirror3_n    xm1 nfet {load_source ibias vss vss}     saturation "load"
-        cascode_sink     x3  mirror3_n    xm2 nfet {vcp ibias vss vss}             saturation "cascode bias sink"
-        replica_sink     x3  mirror3_n    xm3 nfet {vfb ibias vss vss}             saturation "replica sink"
-        mf               x5  transistor_p xm1 pfet {out vfb in vdd}                zero_vds   "feedback device"
-        vcp_top          x6  transistor_p xm1 pfet {vcp_stack vcp vdd vdd}         triode     "vcp stack top"
-        vcp_diode        x7  transistor_p xm1 pfet {vcp vcp vcp_stack vdd}         saturation "vcp stack diode"
-        vcn_copy_top     x8  transistor_p xm1 pfet {vcn_copy vcp vdd vdd}          triode     "vcn copy top"
-        vcn_copy_diode   x9  transistor_p xm1 pfet {vcn vcp vcn_copy vdd}          saturation "vcn copy cascode"
-        vcn_diode        x10 transistor_n xm1 nfet {vcn vcn vcn_stack vss}         saturation "vcn stack diode"
-        vcn_bottom       x11 transistor_n xm1 nfet {vcn_stack vcn vss vss}         triode     "vcn stack bottom"
-        replica_input    x12 transistor_p xm1 pfet {replica replica vdd vdd}       saturation "replica of M1"
-        replica_feedback x13 transistor_p xm1 pfet {vfb vfb replica vdd}           saturation "replica of Mf"
+        m1               x1  cascode_p    xm1 pfet {input_drain in vdd vdd}                  saturation "input device"
+        m2               x1  cascode_p    xm2 pfet {out vcp input_drain vdd}                 saturation "input cascode"
+        m3               x2  transistor_n xm1 nfet {out vcn load_source vss}                 saturation "load cascode"
+        reference        x3  mirror3_n    xm0 nfet {ibias ibias vss vss}                     saturation "mirror reference"
+        m4               x3  mirror3_n    xm1 nfet {load_source ibias vss vss}               saturation "load"
+        cascode_sink     x3  mirror3_n    xm2 nfet {shift ibias vss vss}                     saturation "cascode reference sink"
+        replica_sink     x3  mirror3_n    xm3 nfet {vfb ibias vss vss}                       saturation "replica sink"
+        mf               x5  transistor_p xm1 pfet {out vfb in vdd}                          zero_vds   "feedback device"
+        vcp_top          x6  transistor_p xm1 pfet {vcp_stack vcp_reference vdd vdd}         triode     "vcp reference top"
+        vcp_diode        x7  transistor_p xm1 pfet {vcp_reference vcp_reference vcp_stack vdd} saturation "vcp reference diode"
+        level_shift      x8  transistor_p xm1 pfet {shift shift vcp_reference vcp_reference} saturation "level shift"
+        follower_top     x9  transistor_p xm1 pfet {follower_stack vcp_reference vdd vdd}    triode     "follower source top"
+        follower_cascode x10 transistor_p xm1 pfet {vcp vcp_reference follower_stack vdd}    saturation "follower source cascode"
+        follower         x11 transistor_p xm1 pfet {vss shift vcp vcp}                       saturation "vcp follower"
+        vcn_copy_top     x12 transistor_p xm1 pfet {vcn_copy vcp_reference vdd vdd}          triode     "vcn copy top"
+        vcn_copy_diode   x13 transistor_p xm1 pfet {vcn vcp_reference vcn_copy vdd}          saturation "vcn copy cascode"
+        vcn_diode        x14 transistor_n xm1 nfet {vcn vcn vcn_stack vss}                   saturation "vcn stack diode"
+        vcn_bottom       x15 transistor_n xm1 nfet {vcn_stack vcn vcn_tail vss}              triode     "vcn stack upper bottom"
+        vcn_tail         x16 transistor_n xm1 nfet {vcn_tail vcn vss vss}                    triode     "vcn stack lower bottom"
+        replica_input    x17 transistor_p xm1 pfet {replica replica vdd vdd}                 saturation "replica of M1"
+        replica_feedback x18 transistor_p xm1 pfet {vfb vfb replica vdd}                     saturation "replica of Mf"
+        vcn_bypass       x19 transistor_p xm1 pfet {vdd vcn vdd vdd}                         capacitor  "vcn bypass"
+        reference_bypass x20 transistor_p xm1 pfet {vdd vcp_reference vdd vdd}               capacitor  "vcp reference bypass"
+        shift_bypass     x21 transistor_p xm1 pfet {vdd shift vdd vdd}                       capacitor  "level shift bypass"
     }
     variable models {pfet sky130_fd_pr__pfet_g5v0d10v5 nfet sky130_fd_pr__nfet_g5v0d10v5}
     variable ports {vdd vss ibias in out}
-    variable nodes {in out input_drain vcp vcn load_source replica vfb}
+    variable nodes {in out input_drain vcp vcp_reference shift vcn load_source replica vfb}
     variable corner_keys {name process vdd temp cap res}
     variable table_columns {corner device instance role region id_ua vds_v vdsat_v margin_v}
     variable level_columns {corner idd_ua rf_ac_gohm rf_gds_gohm}

@@ -18,17 +18,29 @@ namespace eval csa {
     variable cf {W 2.355 L 2.355 fingers 2 mult 1}
 
     # Bias mirror outputs, in units on the reference
-    variable cascode_units 4
-    variable replica_units 2
+    variable cascode_units 2
+    variable replica_units 1
 
-    # Cascode bias stacks, a triode device and a one-finger copy of the cascode
-    variable vcp_top {W 0.42 L 8 fingers 1 mult 1}
-    variable vcp_diode {W 4 L 4 fingers 1 mult 1}
-    variable vcn_diode {W 4 L 2 fingers 1 mult 1}
-    variable vcn_bottom {W 0.42 L 8 fingers 1 mult 1}
+    # vcp reference stack, its level shift and the follower that drives vcp
+    variable vcp_top {W 0.42 L 20 fingers 2 mult 1}
+    variable vcp_diode {W 4 L 20 fingers 1 mult 1}
+    variable level_shift {W 4 L 1 fingers 4 mult 1}
+    variable follower_top {W 0.42 L 20 fingers 2 mult 3}
+    variable follower_cascode {W 4 L 20 fingers 1 mult 3}
+    variable follower {W 4 L 1 fingers 4 mult 3}
+
+    # vcn stack on a copy of the reference stack's current
+    variable vcn_copy_top {W 0.42 L 20 fingers 2 mult 1}
+    variable vcn_copy_diode {W 4 L 20 fingers 1 mult 1}
+    variable vcn_diode {W 0.42 L 8 fingers 1 mult 1}
+    variable vcn_bottom {W 0.42 L 20 fingers 1 mult 1}
+
+    # Bypass capacitors to vdd, PMOS gates
+    variable vcn_bypass {W 4 L 8 fingers 44 mult 1}
+    variable reference_bypass {W 4 L 8 fingers 22 mult 1}
 
     # Feedback device and its replica
     variable mf {W 0.42 L 4 fingers 1 mult 1}
-    variable replica_input {W 4 L 0.5 fingers 10 mult 1}
-    variable replica_feedback {W 0.42 L 4 fingers 1 mult 100}
+    variable replica_input {W 4 L 0.5 fingers 5 mult 1}
+    variable replica_feedback {W 0.42 L 4 fingers 1 mult 50}
 }

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] models.tcl]
 source [file join [file dirname [info script]] plots.tcl]
 
 namespace eval gmid {
-    variable lengths {0.5 0.6 0.8 1 2 4 8}
+    variable lengths {0.5 0.6 0.8 1 2 4 8 20}
     variable width 4
     variable vds 1.0
     variable step 0.01

@@ -47,15 +47,38 @@ namespace eval sizing {
     variable grid 0.005
 
     # Bias network, section CSA
-    # The vcn stack takes a PMOS copy of the vcp stack's current, so the two stacks draw two cascode_units.
-    variable cascode_units 4
-    variable replica_units 2
-    variable feedback_copies 100
-    variable feedback_width 0.42
-    variable feedback_length 4
+    # A low-current stack sets the cascode reference, and a PMOS source follower drives vcp from it. Slewing pulls M1's drain down by about 0.3 V, which M2's gate capacitance couples into vcp, and the follower returns vcp within tens of ns where the stack alone took hundreds.
+    variable cascode_units 2
+    variable follower_copies 3
+    variable vcn_copies 1
+    variable replica_units 1
     variable triode_width 0.42
     variable bias_temperature 27
     variable rf_cf_least 50e-6
+
+    # Fix the stacks' lengths from simulation of the drawn bias
+    # The vcp top of two 0.42/20 um fingers puts M1's drain about 0.3 V below vdd. Two 0.42/20 um devices in series under a 0.42/8 um diode lift M4's drain to about 0.5 V, where its drain capacitance is small and the output swing no longer pulls the mirror's gate.
+    variable vcp_top_length 20
+    variable vcp_top_fingers 2
+    variable vcn_diode_length 8
+    variable vcn_bottom_length 20
+    variable vcn_bottom_series 2
+
+    # Level shift and follower in weak inversion, each with its body on its source
+    variable shift_length 1
+    variable shift_fingers 4
+
+    # Bypass the three quiet nodes to vdd with PMOS gate capacitance of 4/8 um fingers
+    # Below about 3 pF on vcn the ff and sf corners at -20 C settled in over 220 ns, because the output swing reached the mirror's gate through vcn and M4's drain.
+    variable bypass_length 8
+    variable vcn_bypass_fingers 44
+    variable reference_bypass_fingers 22
+
+    # Replica of M1 at a fiftieth of its density, and the copies of Mf at 2 nA each
+    variable replica_density_ratio 50
+    variable feedback_copy_current 2e-3
+    variable feedback_width 0.42
+    variable feedback_length 4
 
     variable sizing_corners {tt_hot ss_hot ff_hot fs_hot}
     variable check_corners {tt {tt 27} tt_hot {tt 85} fs_hot {fs 85} ff_hot {ff 85} ss_hot {ss 85}}
@@ -366,21 +389,6 @@ proc sizing::stack_drop {table length width diode current temperature} {
     return [expr {($low + $high) / 2}]
 }
 
-# Pick the triode length whose drop comes nearest the target
-proc sizing::triode_length {table lengths width diode current target temperature} {
-    set best {}
-    foreach length $lengths {
-        if {[catch {stack_drop $table $length $width $diode $current $temperature} drop]} continue
-        if {$best eq "" || abs($drop - $target) < abs([lindex $best 1] - $target)} {
-            set best [list $length $drop]
-        }
-    }
-    if {$best eq ""} {
-        error "sizing: no triode length carries $current uA"
-    }
-    return $best
-}
-
 # Gate voltage of a device whose body sits vsb behind its source
 # Interpolate the threshold shift linearly between the tables at 0 V and at 1 V.
 proc sizing::body_gate {table body length density vsb} {
@@ -411,23 +419,31 @@ proc sizing::margin {vds point} {
 }
 
 # Size the bias network and predict its operating point at tt
-proc sizing::bias_network {pfet nfet pfet_body lengths m1_length m1_fingers m2_length m3_length m3_fingers m4_length} {
+proc sizing::bias_network {pfet nfet pfet_body m1_length m1_fingers m2_length m3_length m3_fingers m4_length} {
     variable vdd
     variable current
     variable finger
     variable unit_current
     variable reference_units
-    variable m1_vds
-    variable m4_vds
     variable cascode_units
+    variable follower_copies
+    variable vcn_copies
     variable replica_units
-    variable feedback_copies
-    variable feedback_width
-    variable feedback_length
     variable triode_width
     variable bias_temperature
     variable feedback
     variable rf_cf_least
+    variable vcp_top_length
+    variable vcp_top_fingers
+    variable vcn_diode_length
+    variable vcn_bottom_length
+    variable vcn_bottom_series
+    variable shift_length
+    variable shift_fingers
+    variable replica_density_ratio
+    variable feedback_copy_current
+    variable feedback_width
+    variable feedback_length
 
     set stack [expr {$cascode_units * $unit_current}]
     set replica [expr {$replica_units * $unit_current}]
@@ -442,32 +458,45 @@ proc sizing::bias_network {pfet nfet pfet_body lengths m1_length m1_fingers m2_l
     set m4 [at $nfet $m4_length $unit_density]
     set in [expr {$vdd - [dict get $m1 vgs]}]
 
-    # vcp stack, a triode device over a one-finger copy of M2
-    set top_diode [at $pfet $m2_length [expr {$stack / $finger}]]
-    set target [expr {$m1_vds + [dict get $m2 vgs] - [dict get $top_diode vgs]}]
-    lassign [triode_length $pfet $lengths $triode_width [dict get $top_diode vgs] $stack $target $bias_temperature] top_length top_drop
-    set y [expr {$vdd - $top_drop}]
-    set vcp [expr {$y - [dict get $top_diode vgs]}]
-    set a [expr {$vcp + [dict get $m2 vgs]}]
-    say [format "step 6: vcp stack of %g uA, a %g/%g um triode device over one %g/%g um finger, M1 drain %.3f V, vcp %.3f V" \
-        $stack $triode_width $top_length $finger $m2_length $a $vcp]
+    # Copy of M2 at M2's current per square
+    set square [expr {$current * 1e6 * $m2_length / ($m1_fingers * $finger)}]
+    set diode_length [expr {double($finger * $square / $stack)}]
+    set top_diode [at $pfet $diode_length [expr {$stack / $finger}]]
 
-    # vcn stack, a one-finger copy of M3 over a triode device
-    set bottom_diode [at $nfet $m3_length [expr {$stack / $finger}]]
-    set target [expr {$m4_vds + [dict get $m3 vgs] - [dict get $bottom_diode vgs]}]
-    lassign [triode_length $nfet $lengths $triode_width [dict get $bottom_diode vgs] $stack $target $bias_temperature] bottom_length bottom_drop
-    set vcn [expr {$bottom_drop + [dict get $bottom_diode vgs]}]
+    # vcp reference stack and follower
+    set top_length [expr {double($vcp_top_length)}]
+    set top_drop [stack_drop $pfet $top_length [expr {$triode_width * $vcp_top_fingers}] [dict get $top_diode vgs] $stack $bias_temperature]
+    set y [expr {$vdd - $top_drop}]
+    set reference [expr {$y - [dict get $top_diode vgs]}]
+    set shift [at $pfet [expr {double($shift_length)}] [expr {$stack / ($shift_fingers * $finger)}]]
+    set shift_level [expr {$reference - [dict get $shift vgs]}]
+    set vcp $reference
+    set a [expr {$vcp + [dict get $m2 vgs]}]
+    say [format "step 6: vcp reference of %g uA, a %g/%g um top of %d fingers over one %g/%g um finger, reference %.3f V, M1 drain %.3f V" \
+        $stack $triode_width $top_length $vcp_top_fingers $finger $diode_length $reference $a]
+    say [format "step 6: follower of %d copies at %g uA, vcp %.3f V, level shift %.3f V" \
+        $follower_copies [expr {$follower_copies * $stack}] $vcp $shift_level]
+
+    # vcn stack, a diode over triode devices in series
+    set vcn_current [expr {$vcn_copies * $stack}]
+    set vcn_diode [at $nfet [expr {double($vcn_diode_length)}] [expr {$vcn_current / $triode_width}]]
+    set bottom_drop [stack_drop $nfet [expr {double($vcn_bottom_length)}] [expr {$triode_width / $vcn_bottom_series}] \
+        [dict get $vcn_diode vgs] $vcn_current $bias_temperature]
+    set vcn [expr {$bottom_drop + [dict get $vcn_diode vgs]}]
     set ns [expr {$vcn - [dict get $m3 vgs]}]
-    say [format "step 6: vcn stack of %g uA, one %g/%g um finger over a %g/%g um triode device, M4 drain %.3f V, vcn %.3f V" \
-        $stack $finger $m3_length $triode_width $bottom_length $ns $vcn]
+    say [format "step 6: vcn stack of %g uA, one %g/%g um diode over %d %g/%g um devices in series, M4 drain %.3f V, vcn %.3f V" \
+        $vcn_current $triode_width $vcn_diode_length $vcn_bottom_series $triode_width $vcn_bottom_length $ns $vcn]
 
     # Replica for vfb
     # The copy of M1 at a fiftieth of its density sits a little above in, and Mf's copy of many units below it sets vfb.
-    set copy [at $pfet $m1_length [expr {$replica / ($m1_fingers * $finger)}]]
+    set replica_fingers [expr {int(round($replica * $replica_density_ratio * $m1_fingers / ($current * 1e6)))}]
+    set feedback_copies [expr {int(round($replica / $feedback_copy_current))}]
+    set copy [at $pfet $m1_length [expr {$replica / ($replica_fingers * $finger)}]]
     set r [expr {$vdd - [dict get $copy vgs]}]
     set offset [expr {$r - $in}]
+
+    # Take each device's threshold shift at its own source voltage, because both bodies sit on vdd
     set feedback_length [expr {double($feedback_length)}]
-    # Both bodies sit on vdd, so take each device's threshold shift at its own source voltage.
     set copy_density [expr {$replica / ($feedback_copies * $feedback_width)}]
     set feedback_copy [at $pfet $feedback_length $copy_density]
     set copy_gate [body_gate $pfet $pfet_body $feedback_length $copy_density [expr {$vdd - $r}]]
@@ -475,37 +504,41 @@ proc sizing::bias_network {pfet nfet pfet_body lengths m1_length m1_fingers m2_l
     set feedback_density [body_density $pfet $pfet_body $feedback_length [expr {$copy_gate - $offset}] [expr {$vdd - $in}]]
     set saturation [expr {$feedback_width * $feedback_density * 1e-6}]
     set rf [expr {[thermal_voltage $bias_temperature] / $saturation}]
-    say [format "step 6: replica %g uA, offset %.3f V, vfb %.3f V, Mf saturation current %.3g pA, Rf %.2f GOhm, Rf Cf %.0f us" \
-        $replica $offset $vfb [expr {$saturation * 1e12}] [expr {$rf * 1e-9}] [expr {$rf * $feedback * 1e6}]]
+    say [format "step 6: replica %g uA in %d fingers and %d copies of Mf, offset %.3f V, vfb %.3f V, Mf saturation current %.3g pA, Rf %.2f GOhm, Rf Cf %.0f us" \
+        $replica $replica_fingers $feedback_copies $offset $vfb [expr {$saturation * 1e12}] [expr {$rf * 1e-9}] [expr {$rf * $feedback * 1e6}]]
     if {$rf * $feedback < $rf_cf_least} {
         error "sizing: Rf Cf of [format %.1f [expr {$rf * $feedback * 1e6}]] us is below [format %.0f [expr {$rf_cf_least * 1e6}]] us"
     }
 
     # Supply current
-    set total [expr {$reference_units * $unit_current + $current * 1e6 + 2 * $stack + $replica}]
+    set total [expr {$reference_units * $unit_current + $current * 1e6 + (1 + $follower_copies + $vcn_copies) * $stack + $replica}]
     say [format "step 6: supply current %.2f uA" $total]
 
     # Predicted levels and margins
-    set reference [at $nfet $m4_length $unit_density]
-    set levels [dict create in $in out $in a $a vcp $vcp y $y vcn $vcn z $bottom_drop ns $ns r $r vfb $vfb]
+    set mirror_reference [at $nfet $m4_length $unit_density]
+    set levels [dict create in $in out $in input_drain $a vcp $vcp vcp_reference $reference shift $shift_level \
+        vcn $vcn load_source $ns replica $r vfb $vfb]
     set margins [dict create \
         m1 [margin [expr {$vdd - $a}] $m1] \
         m2 [margin [expr {$a - $in}] $m2] \
         m3 [margin [expr {$in - $ns}] $m3] \
         m4 [margin $ns $m4] \
-        reference [margin [dict get $reference vgs] $reference] \
-        cascode_sink [margin $vcp $m4] \
+        reference [margin [dict get $mirror_reference vgs] $mirror_reference] \
+        cascode_sink [margin $shift_level $m4] \
         replica_sink [margin $vfb $m4] \
         vcp_diode [margin [dict get $top_diode vgs] $top_diode] \
+        level_shift [margin [dict get $shift vgs] $shift] \
+        follower_cascode [margin [expr {$y - $vcp}] $top_diode] \
+        follower [margin $vcp $shift] \
         vcn_copy_diode [margin [expr {$y - $vcn}] $top_diode] \
-        vcn_diode [margin [dict get $bottom_diode vgs] $bottom_diode] \
+        vcn_diode [margin [dict get $vcn_diode vgs] $vcn_diode] \
         replica_input [margin [dict get $copy vgs] $copy] \
         replica_feedback [margin [dict get $feedback_copy vgs] $feedback_copy]]
     dict for {device value} $margins {
         say [format "step 6: margin of %-16s %.3f V" $device $value]
     }
-    return [dict create top_length $top_length bottom_length $bottom_length levels $levels margins $margins \
-        rf_gohm [expr {$rf * 1e-9}] idd_ua $total]
+    return [dict create diode_length $diode_length replica_fingers $replica_fingers feedback_copies $feedback_copies \
+        levels $levels margins $margins rf_gohm [expr {$rf * 1e-9}] idd_ua $total]
 }
 
 # Size the core
@@ -537,10 +570,20 @@ proc sizing::size {tables output predictions specification} {
     variable pi
     variable cascode_units
     variable replica_units
+    variable follower_copies
+    variable vcn_copies
     variable triode_width
+    variable vcp_top_length
+    variable vcp_top_fingers
+    variable vcn_diode_length
+    variable vcn_bottom_length
+    variable shift_length
+    variable shift_fingers
+    variable bypass_length
+    variable vcn_bypass_fingers
+    variable reference_bypass_fingers
     variable feedback_width
     variable feedback_length
-    variable feedback_copies
 
     # Read limits and tables
     set limits [limits $specification]
@@ -746,7 +789,7 @@ proc sizing::size {tables output predictions specification} {
 
     # Step 6 size the bias network at tt
     set pfet_body [read_table [file join $tables pfet_g5v0d10v5_tt_body.csv]]
-    set bias [bias_network [dict get $tables_of tt pfet] [dict get $tables_of tt nfet] $pfet_body $lengths \
+    set bias [bias_network [dict get $tables_of tt pfet] [dict get $tables_of tt nfet] $pfet_body \
         $m1_length $m1_fingers $m2_length $m3_length $m3_fingers $m4_length]
 
     # Write the sizes and the predictions
@@ -774,16 +817,28 @@ proc sizing::size {tables output predictions specification} {
         "    variable cascode_units $cascode_units" \
         "    variable replica_units $replica_units" \
         "" \
-        "    # Cascode bias stacks, a triode device and a one-finger copy of the cascode" \
-        [format "    variable vcp_top {W %g L %g fingers 1 mult 1}" $triode_width [dict get $bias top_length]] \
-        [format "    variable vcp_diode {W %g L %g fingers 1 mult 1}" $finger $m2_length] \
-        [format "    variable vcn_diode {W %g L %g fingers 1 mult 1}" $finger $m3_length] \
-        [format "    variable vcn_bottom {W %g L %g fingers 1 mult 1}" $triode_width [dict get $bias bottom_length]] \
+        "    # vcp reference stack, its level shift and the follower that drives vcp" \
+        [format "    variable vcp_top {W %g L %g fingers %d mult 1}" $triode_width $vcp_top_length $vcp_top_fingers] \
+        [format "    variable vcp_diode {W %g L %g fingers 1 mult 1}" $finger [dict get $bias diode_length]] \
+        [format "    variable level_shift {W %g L %g fingers %d mult 1}" $finger $shift_length $shift_fingers] \
+        [format "    variable follower_top {W %g L %g fingers %d mult %d}" $triode_width $vcp_top_length $vcp_top_fingers $follower_copies] \
+        [format "    variable follower_cascode {W %g L %g fingers 1 mult %d}" $finger [dict get $bias diode_length] $follower_copies] \
+        [format "    variable follower {W %g L %g fingers %d mult %d}" $finger $shift_length $shift_fingers $follower_copies] \
+        "" \
+        "    # vcn stack on a copy of the reference stack's current" \
+        [format "    variable vcn_copy_top {W %g L %g fingers %d mult %d}" $triode_width $vcp_top_length $vcp_top_fingers $vcn_copies] \
+        [format "    variable vcn_copy_diode {W %g L %g fingers 1 mult %d}" $finger [dict get $bias diode_length] $vcn_copies] \
+        [format "    variable vcn_diode {W %g L %g fingers 1 mult 1}" $triode_width $vcn_diode_length] \
+        [format "    variable vcn_bottom {W %g L %g fingers 1 mult 1}" $triode_width $vcn_bottom_length] \
+        "" \
+        "    # Bypass capacitors to vdd, PMOS gates" \
+        [format "    variable vcn_bypass {W %g L %g fingers %d mult 1}" $finger $bypass_length $vcn_bypass_fingers] \
+        [format "    variable reference_bypass {W %g L %g fingers %d mult 1}" $finger $bypass_length $reference_bypass_fingers] \
         "" \
         "    # Feedback device and its replica" \
         [format "    variable mf {W %g L %g fingers 1 mult 1}" $feedback_width $feedback_length] \
-        [format "    variable replica_input {W %g L %g fingers %d mult 1}" $finger $m1_length $m1_fingers] \
-        [format "    variable replica_feedback {W %g L %g fingers 1 mult %d}" $feedback_width $feedback_length $feedback_copies] \
+        [format "    variable replica_input {W %g L %g fingers %d mult 1}" $finger $m1_length [dict get $bias replica_fingers]] \
+        [format "    variable replica_feedback {W %g L %g fingers 1 mult %d}" $feedback_width $feedback_length [dict get $bias feedback_copies]] \
         "\}"]
     grove::write_whole $output "[join $sizes \n]\n"
     say "wrote $output"

@@ -48,10 +48,10 @@ test options-missing {a sign-off without options fails} -body {
 } -result refused
 
 # Roles of the devices
-test roles-netlist {the built netlist gives all 16 MOSFETs their roles} -body {
+test roles-netlist {the built netlist gives all 24 MOSFETs their roles} -body {
     set names [margins::roles $netlist]
     list [dict size $names] [dict get $names m1] [dict get $names replica_sink]
-} -result {16 m.xdut.x1.xm1.msky130_fd_pr__pfet_g5v0d10v5 m.xdut.x3.xm3.msky130_fd_pr__nfet_g5v0d10v5}
+} -result {24 m.xdut.x1.xm1.msky130_fd_pr__pfet_g5v0d10v5 m.xdut.x3.xm3.msky130_fd_pr__nfet_g5v0d10v5}
 test roles-missing {a missing netlist fails} -body {
     refused {margins::roles [file join $cases none.spice]} "margins: no CSA netlist at *"
 } -result refused
@@ -60,7 +60,7 @@ test roles-gate-moved {M3's gate moved to vcp fails} -body {
         "margins: m3 (x2 xm1) in * has drain, gate, source and body on 'out vcp load_source vss', not 'out vcn load_source vss'"
 } -result refused
 test roles-extra-device {a MOSFET without a role fails} -body {
-    refused {margins::roles [file join $cases csa_extra_device.spice]} "margins: xm1 of x14 (transistor_n) in * is a MOSFET without a role"
+    refused {margins::roles [file join $cases csa_extra_device.spice]} "margins: xm1 of x22 (transistor_n) in * is a MOSFET without a role"
 } -result refused
 test roles-wrong-primitive {Mf drawn as an NMOS fails} -body {
     refused {margins::roles [file join $cases csa_wrong_primitive.spice]} "margins: x5 in * is a transistor_n, but mf needs a transistor_p"

@@ -1,7 +1,7 @@
 # CSA design values for the schematic
 
 namespace eval csa_values {
-    variable devices {m1 m2 m3 cf mf vcp_top vcp_diode vcn_diode vcn_bottom replica_input replica_feedback}
+    variable devices {m1 m2 m3 cf mf vcp_top vcp_diode level_shift follower_top follower_cascode follower vcn_copy_top vcn_copy_diode vcn_diode vcn_bottom vcn_bypass reference_bypass replica_input replica_feedback}
     variable keys {W L fingers mult}
     variable counts {reference_units cascode_units replica_units}
 }

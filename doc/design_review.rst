@@ -55,10 +55,51 @@ The plan of the CSA was read for failures before design work began, and a second
    * - S2
      - A second mirror cell on ibias adds a second reference diode and halves the current of the first, and no generator draws a single transistor with its own source.
      - high
-     - The mirror takes a list of output unit counts that share one reference. grove::transistor draws a single transistor with free gate, drain, source and body.
-     - tests/mirror_sim.test simulates both cases at tt on the schematic netlists. Two 1 to 4 mirror cells on one 0.5 uA reference give about 2 times the reference each, and tc_mirror_p gives about 2 and 1 times from one reference. tests/layout_magic.test counts the transistor's drawn devices and checks that its end dummies are shorted to b, and tc_transistor passes signoff's LVS.
+     - The mirror takes a list of unit counts, the reference first, that share one reference. grove::transistor draws a single transistor with free gate, drain, source and body.
+     - The mirror now takes one list of unit counts with the reference first, in one or more rows, common-centroid over the whole array. tests/mirror_sim.test simulates tc_mirror_n, units {5 20 4 2} of one 4/8 um finger in 3 rows, with 0.5 uA into ref, and its outputs give 2.014, 0.403 and 0.201 uA. It also simulates two mirror cells on one reference, where each takes half of it. The CSA uses one mirror3_n with units {5 100 2 1} for the reference, M4, the cascode reference stack and the replica, and its M4 carries 9.950 uA at tt (doc/csa.md). tests/layout_magic.test counts the transistor's drawn devices and checks that its end dummies are shorted to b, and tc_transistor passes signoff's LVS.
    * - S3
      - If static_error_pct is the signed shortfall from Q/Cf_eff, a gain that is too high prints a negative error and passes the 0.5 % maximum.
      - medium
      - static_error_pct is the absolute deviation from Q/Cf_eff at each charge.
      - Not built yet. The step bench's post script gets tests with steps just past the limit in both directions (pending row csa-design:benches).
+
+Review of the changed plan
+--------------------------
+
+The feasibility run changed the current budget, the mirror's interface, the replica and the start-up requirement, and a further reading of the changed plan gave five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Mf's capacitance between in and out near zero VDS makes a fixed Cf_eff wrong for small steps, so a 1 fC step reads too large and a higher loop gain makes the static error worse.
+     - high
+     - static_error_pct is |Q_fb(V) - Q|/Q, with the feedback network's charge curve measured by a 100 ns ramp of out over the step's own excursion.
+     - Not built yet. The step bench and its post script come with the next part (pending row csa-design:benches).
+   * - C2
+     - A replica of Mf at the same density as M1 gives Rf of only a few megaohms, far below the 2 GOhm that Rf Cf of 50 us needs.
+     - high
+     - The replica runs a copy of M1 at a fiftieth of M1's density over 50 copies of Mf, so Mf carries picoamperes. The supply bench prints rf_gohm, and the project's rows hold it at 2 GOhm or more at every corner and sample.
+     - Built on the schematic. signoff sim of the supply bench gives 6.97 to 12.69 GOhm over the 14 corners and 6.89 to 22.28 GOhm over the 30 mismatch samples, so Rf Cf is at least 173 us (doc/csa.md). The rows stay pending until the layout exists.
+   * - C3
+     - With M1 already at the kit's shortest L, the short_input patch changes nothing unless it shortens M2 too.
+     - high
+     - The patch shortens the stacked pair, M1 and M2, and is tried at all corners. If it still passes, it stays as a listed miss.
+     - Not built yet (pending row faults:short_input).
+   * - C4
+     - vfb starts near vdd when the supply ramps, which leaves in without a DC path until the replica pulls vfb down, and the circuit has only one DC solution, so no rule keyed to a zero-current state fires.
+     - medium
+     - A start-up bench ramps vdd in 10 us and requires out within 10 mV of its quiescent level 1 ms after the ramp, at every corner. A start-up device or a pull-down on vfb is added where that is missed.
+     - Built on the schematic. The start-up bench gives 0.26 to 1.97 mV at 1 ms over the 14 corners without a start-up device. In flat decks of the same devices, a 4 pF capacitor from vcn to vss left out at 1.05 V for over a millisecond at ff, 85 C and 3.6 V, because M3 turned on late and in had charged high. The capacitors therefore go to vdd, so vcn rises with the supply.
+   * - C5
+     - The feasibility run drew 11.91 uA at ff_hot, and one more mirror unit would pass 12 uA.
+     - medium
+     - The budget is stated at the worst corner, a new branch is paid from the cascode bias or from M1, and a start-up device draws no static current.
+     - Built on the schematic. The bias network draws 1.6 uA with the reference, and signoff sim gives 11.516 to 11.586 uA over the corners at 3.3 V and at most 11.787 uA over the mismatch samples. The follower's 0.6 uA was paid by running the two stacks at 0.2 uA each, against the plan's 0.9 uA for both. The block has no start-up device (doc/csa.md).
+

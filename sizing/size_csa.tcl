@@ -47,7 +47,7 @@ namespace eval sizing {
     variable grid 0.005
 
     # Bias network, section CSA
-    # A low-current stack sets the cascode reference, and a PMOS source follower drives vcp from it. Slewing pulls M1's drain down by about 0.3 V, which M2's gate capacitance couples into vcp, and the follower returns vcp within tens of ns where the stack alone took hundreds.
+    # A low-current stack sets the cascode reference, and a PMOS source follower drives vcp from it. Slewing pulls M1's drain down by about 0.3 V, which M2's gate capacitance couples into vcp. In flat decks of the same devices the stack alone recovered with a time constant near 115 ns, and the follower in about 60 ns.
     variable cascode_units 2
     variable follower_copies 3
     variable vcn_copies 1
@@ -56,7 +56,7 @@ namespace eval sizing {
     variable bias_temperature 27
     variable rf_cf_least 50e-6
 
-    # Fix the stacks' lengths from simulation of the drawn bias
+    # Fix the stacks' lengths from flat decks of the same devices
     # The vcp top of two 0.42/20 um fingers puts M1's drain about 0.3 V below vdd. Two 0.42/20 um devices in series under a 0.42/8 um diode lift M4's drain to about 0.5 V, where its drain capacitance is small and the output swing no longer pulls the mirror's gate.
     variable vcp_top_length 20
     variable vcp_top_fingers 2
@@ -69,7 +69,7 @@ namespace eval sizing {
     variable shift_fingers 4
 
     # Bypass the three quiet nodes to vdd with PMOS gate capacitance of 4/8 um fingers
-    # Below about 3 pF on vcn the ff and sf corners at -20 C settled in over 220 ns, because the output swing reached the mirror's gate through vcn and M4's drain.
+    # With 2 pF on vcn the 25 fC step at ff and -20 C settled in over 220 ns in flat decks of the same devices, because the output swing reached the mirror's gate through vcn and M4's drain.
     variable bypass_length 8
     variable vcn_bypass_fingers 44
     variable reference_bypass_fingers 22

@@ -2,7 +2,7 @@
 
 grove-cells is a library of layout primitives for the SKY130 thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1 at a 3.3 V supply. A charge-sensitive amplifier (CSA) built only from these primitives proves the library. Magic Tcl generators draw every layout from source, xschem netlists every schematic, and the `signoff` command judges the result against the specification in signoff/csa.limits.toml.
 
-This release holds six primitives, the guard ring, the current mirror, the differential pair, the cascode pair, the single transistor and the MIM capacitor array, and their eight test cells. It also holds the gm/ID tables of both devices and the sizing of the CSA core, with a first schematic check of the sized core. The parts still to come are listed in signoff/pending.
+This release holds six primitives, the guard ring, the current mirror, the differential pair, the cascode pair, the single transistor and the MIM capacitor array, and their eight test cells. It also holds the gm/ID tables of both devices, the sizing of the CSA, and the CSA schematic with its bias network, checked at the 14 corners for supply current, feedback resistance, start-up and saturation margins. The parts still to come are listed in signoff/pending.
 
 ## Set-up
 
@@ -23,7 +23,7 @@ The kit must be under `$PDK_ROOT` (default /opt/pdk) as `$PDK` (default sky130A)
 
 You need two commands.
 
-    make          # draws every layout, writes every netlist, LEF and gm/ID table into build/, sizes the CSA core and checks it
+    make          # draws every layout, writes every netlist, LEF and gm/ID table into build/, sizes the CSA, checks its core and tabulates its margins
     make check    # runs the unit tests, then signoff run signoff/csa.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. .ci/run installs what is missing, runs `make check`, prints signoff/pending and ends with the test runner's count.
@@ -124,7 +124,7 @@ Each cell is drawn by cells/CELL.tcl and has a schematic xschem/CELL.sch. `grove
 
 ## Sizing
 
-sizing/gmid.tcl sweeps both thick-oxide devices at seven lengths and five corners into build/gmid/, and sizing/size_csa.tcl sizes M1 to M4 and Cf of the CSA from those tables. The sizes go to build/sizing/csa_sizes.tcl, which must equal the committed design/csa_sizes.tcl. sizing/check_core.tcl then simulates the sized core with ideal bias at tt, tt_hot, fs_hot and ff_hot. doc/sizing.md describes the method, the sizes and the check.
+sizing/gmid.tcl sweeps both thick-oxide devices at eight lengths and six corners into build/gmid/, and sizing/size_csa.tcl sizes the CSA and its bias network from those tables. The sizes go to build/sizing/csa_sizes.tcl, which must equal the committed design/csa_sizes.tcl. sizing/check_core.tcl then simulates the sized core with ideal bias at tt, tt_hot, fs_hot and ff_hot. doc/sizing.md describes the method, the sizes and the check.
 
 | Device | Size |
 |---|---|
@@ -133,6 +133,11 @@ sizing/gmid.tcl sweeps both thick-oxide devices at seven lengths and five corner
 | M3 | 13 fingers of 4/2 um |
 | M4 | 100 mirror units of one 4/8 um finger, 5 units in the reference |
 | Cf | 2 MIM units of 2.355 by 2.355 um |
+| Mf | 0.42/4 um |
+
+## CSA
+
+xschem/csa.sch is the CSA with its bias network, drawn from the library's symbols, and xschem/csa.sym its symbol with the ports vdd, vss, ibias, in and out. The schematic reads every size and unit count from design/csa_sizes.tcl through xschem/csa_values.tcl, and the netlist build stops with a message when that file is missing or garbled. benches/supply.sp prints the supply current and Mf's resistance, and benches/startup.sp ramps the supply. `make margins` runs checks/margins.tcl, which tabulates every device's saturation margin at the 14 corners in build/csa/margins.csv. doc/csa.md is the guide, with the figures.
 
 ## Tests
 
@@ -168,3 +173,7 @@ tests/benches.test runs benches/supply.sp and benches/startup.sp unchanged on st
 | startup_error_mv | out 9 mV above and 3 mV below its operating point, and the reverse | 9 |
 
 tests/rshunt.test runs build/netlist/csa.spice at tt with the kit's models and the [spice] options of signoff/csa.toml, and again without rshunt. It fails when the quiescent out minus in moves by 1 mV or more.
+
+tests/junctions.test checks the drain and source areas and perimeters that the primitives' schematics give the kit's devices, against strips of 0.29 um on each finger. ngspice evaluates those terms inside the kit's subcircuit, where W is the whole width, so the schematics write them over W/nf as the kit's own template does.
+
+tests/margins.test covers checks/margins.tcl, its readers and the role of every device in the CSA netlist. tests/csa_bias.test compares the margins and Rf that sizing/size_csa.tcl predicts at tt from the gm/ID tables with the simulated ones, within 20 %. tests/csa_netlist.test builds the CSA netlist from a missing and from garbled sizes files and checks that the build stops with a message and leaves no netlist.

@@ -36,7 +36,7 @@ The plan of the CSA was read for failures before design work began, and a second
      - Mf carries picoamperes, so an rshunt of 1e12 ohm or the default gmin moves the quiescent output and the recovery slope.
      - medium
      - signoff/csa.toml sets gmin to 1e-15 and rshunt to 1e14.
-     - Partly built. tests/rshunt.test runs the CSA schematic at tt with the options of signoff/csa.toml and again without rshunt. Out minus in reads 0.447 mV with rshunt and -0.009 mV without, a shift of -0.457 mV against the 1 mV limit. The recovery slope is not tested yet.
+     - Partly built. tests/rshunt.test runs the CSA schematic at tt with the options of signoff/csa.toml and again without rshunt. At commit b205a74 out minus in reads 0.509 mV with rshunt and -0.011 mV without, a shift of -0.520 mV against the 1 mV limit. The recovery slope is not tested yet.
    * - R6
      - Cf_eff read at zero VDS across Mf includes Mf's steep capacitance, so a tiny loop-gain error reads as a large static error, and a long Mf makes the 1 fC gain differ from the 25 fC gain.
      - high

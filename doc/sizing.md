@@ -1,6 +1,6 @@
 # Sizing the CSA core
 
-The core of the charge-sensitive amplifier is a PMOS input device M1 with its cascode M2, loaded by an NMOS cascode M3 on the mirror output M4, with Cf from `in` to `out`. sizing/size_csa.tcl sizes these five parts from gm/ID tables of the kit's thick-oxide devices and writes design/csa_sizes.tcl, which the schematic and the layout read. The method follows the IC Design Tutorial, sections "Single-stage CSA: Loop gain" and "Task: Designing intrinsic CSA Amplifier", with the settling budget, the corners and the capacitor spread added.
+The core of the charge-sensitive amplifier is a PMOS input device M1 with its cascode M2, loaded by an NMOS cascode M3 on the mirror output M4, with Cf from `in` to `out`. sizing/size_csa.tcl sizes these five parts and the bias network from gm/ID tables of the kit's thick-oxide devices and writes design/csa_sizes.tcl, which the schematic and the layout read. The method follows the IC Design Tutorial, sections "Single-stage CSA: Loop gain" and "Task: Designing intrinsic CSA Amplifier", with the settling budget, the corners and the capacitor spread added.
 
 Every figure on this page comes from `bash .ci/run` on a clean clone of commit 61d358a with an empty HOME, limited to two cores. The sizing rules and design/csa_sizes.tcl are those of commit 1a46c08.
 

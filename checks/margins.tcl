@@ -442,24 +442,24 @@ proc margins::unsaturated {rows} {
     return $found
 }
 
-# Read a margins table
-proc margins::read_table {path} {
-    variable table_columns
-    set lines [split [string trim [read_text $path "margins table"]] \n]
-    if {[lindex $lines 0] ne [join $table_columns ,]} {
-        error "margins: $path does not begin with the header [join $table_columns ,]"
+# Read a table that this check wrote
+# Refuse another header, a short line, a word in a figure's column and an empty word column.
+proc margins::read_rows {path what columns figures} {
+    set lines [split [string trim [read_text $path $what]] \n]
+    if {[lindex $lines 0] ne [join $columns ,]} {
+        error "margins: $path does not begin with the header [join $columns ,]"
     }
     set rows {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [split $line ,]
-        if {[llength $fields] != [llength $table_columns]} {
-            error "margins: line $number of $path has [llength $fields] fields, not [llength $table_columns]"
+        if {[llength $fields] != [llength $columns]} {
+            error "margins: line $number of $path has [llength $fields] fields, not [llength $columns]"
         }
         set row {}
-        foreach column $table_columns value $fields {
-            if {$column in {id_ua vds_v vdsat_v margin_v}} {
+        foreach column $columns value $fields {
+            if {$column in $figures} {
                 number $value "$column on line $number of $path"
             } elseif {$value eq ""} {
                 error "margins: line $number of $path has no $column"
@@ -474,34 +474,20 @@ proc margins::read_table {path} {
     return $rows
 }
 
-# Read a levels table
+# Read a margins table
+proc margins::read_table {path} {
+    variable table_columns
+    return [read_rows $path "margins table" $table_columns {id_ua vds_v vdsat_v margin_v}]
+}
+
+# Read a levels table, keyed by corner
 proc margins::read_levels {path} {
     variable level_columns
     variable nodes
     set columns [concat $level_columns [lmap node $nodes {string cat $node _v}]]
-    set lines [split [string trim [read_text $path "levels table"]] \n]
-    if {[lindex $lines 0] ne [join $columns ,]} {
-        error "margins: $path does not begin with the header [join $columns ,]"
-    }
     set levels {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $columns]} {
-            error "margins: line $number of $path has [llength $fields] fields, not [llength $columns]"
-        }
-        set row {}
-        foreach column $columns value $fields {
-            if {$column ne "corner"} {
-                number $value "$column on line $number of $path"
-            }
-            dict set row $column $value
-        }
+    foreach row [read_rows $path "levels table" $columns [lrange $columns 1 end]] {
         dict set levels [dict get $row corner] $row
-    }
-    if {[dict size $levels] == 0} {
-        error "margins: $path holds no rows"
     }
     return $levels
 }

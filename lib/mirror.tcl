@@ -46,7 +46,7 @@ proc grove::centred_fit {counts rows columns} {
 # The order is read row by row and reads the same backwards, so the array is point-symmetric and
 # every device with an even number of slots is centred. A palindrome has one middle slot at most, so
 # a second odd count splits every unit in two where halves allows it, and otherwise takes a pair of
-# slots nearest the centre and misses it by a fraction of a slot. Fillers, marked d, pad the array
+# slots nearest the centre and misses it by a fraction of a slot, while the reference keeps the middle. Fillers, marked d, pad the array
 # at its first and last slots.
 
 proc grove::mirror_order {counts {rows 1} {halves 1}} {
@@ -87,7 +87,8 @@ proc grove::mirror_order {counts {rows 1} {halves 1}} {
         lset order end-$slot d
     }
 
-    # List the odd counts, the smallest first, and an odd filler last
+    # List the odd counts, the reference first, then the smallest, and an odd filler last
+    # The reference goes first because every output copies it, so an offset there moves them all.
     set odd_devices {}
     foreach count $slots device [lsearch -all $slots *] {
         if {$count % 2} {
@@ -95,6 +96,9 @@ proc grove::mirror_order {counts {rows 1} {halves 1}} {
         }
     }
     set leftovers [lmap pair [lsort -integer -index 1 $odd_devices] {lindex $pair 0}]
+    if {[set reference [lsearch -exact $leftovers 0]] > 0} {
+        set leftovers [concat 0 [lreplace $leftovers $reference $reference]]
+    }
     if {$fillers % 2} {
         lappend leftovers d
     }

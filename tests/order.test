@@ -183,6 +183,15 @@ test array-missed-two-rows {an odd count in two rows misses the centre by under 
 test array-missed-one-row {of three odd counts in one row, the smallest takes the middle and the others miss by one slot over their count} -body {
     missed {1 3 5} 1
 } -result {1 0.333 2 0.200}
+test array-missed-reference-middle {the reference, not the smallest odd count, takes the middle slot, and the two others share the slots beside it} -body {
+    missed {5 21 1} 1
+} -result {1 0.048 2 1.000}
+test array-missed-reference-middle-reversed {the reference takes the middle slot with the outputs in the other order} -body {
+    missed {5 1 21} 1
+} -result {1 1.000 2 0.048}
+test array-missed-even-size {an even array has no middle, so the reference misses by less than the smaller odd count} -body {
+    missed {5 100 2 1} 3
+} -result {0 0.100 3 0.500}
 
 # Units of odd fingers
 test single-units-row {units of one finger stand on their own diffusions between two dummies} -body {

@@ -65,14 +65,14 @@ lib/tech.tcl holds the rules and drawing helpers that the generators share, amon
 
 ## Current mirror
 
-A mirror's units is a list of unit counts, the reference's first and then one for each output, such as {5 100 4 2} for the CSA's load mirror. All outputs share the one reference diode, and every unit has the same W, L and fingers. The mirror refuses a list of one count, because a reference alone mirrors nothing, and more rows than units. The nets are ref, then out for a single output or out1, out2 and so on, and the rail vss (NMOS) or vdd (PMOS). The schematic symbols name a single output out1 where the layout names it out.
+A mirror's units is a list of unit counts, the reference's first and then one for each output, such as {5 100 2 1} for the CSA's load mirror. All outputs share the one reference diode, and every unit has the same W, L and fingers. The mirror refuses a list of one count, because a reference alone mirrors nothing, and more rows than units. The nets are ref, then out for a single output or out1, out2 and so on, and the rail vss (NMOS) or vdd (PMOS). The schematic symbols name a single output out1 where the layout names it out.
 
-The units fill rows of equal length. Their order, read row by row, reads the same backwards, so the array is point-symmetric about its centre and every device with an even count has its centroid there. `grove::mirror_order units ?rows? ?halves?` gives the order, with d for a filler. A palindrome has one middle slot at most, so it centres one odd count, and only in an odd number of rows. Choose an odd number of rows for a list with one odd count. {5 100 4 2} in 3 rows, for example, centres every device. The parity also decides these cases.
+The units fill rows of equal length. Their order, read row by row, reads the same backwards, so the array is point-symmetric about its centre and every device with an even count has its centroid there. `grove::mirror_order units ?rows? ?halves?` gives the order, with d for a filler. A palindrome has one middle slot at most, so it centres one odd count, and only in an odd number of rows. Choose an odd number of rows for a list with one odd count. {5 100 4 2} in 3 rows, for example, centres every device. The CSA's {5 100 2 1} has two odd counts and one finger a unit, so in 3 rows its reference misses the centre by 0.1 slot and the replica sink by 0.5 slot. The parity also decides these cases.
 
 | Case | Order |
 |---|---|
 | Two odd counts, or one odd count in an even number of rows, with fingers a multiple of 4 | every unit is split in two halves, each beginning and ending on the source |
-| The same with other fingers | whole units, the middle slot to the smallest odd count, the other odd counts in pairs of opposite slots nearest the centre, each missing it by a fraction of a slot (0.14 slot for {5 20 4 2} in 2 rows) |
+| The same with other fingers | whole units, the middle slot to the reference where its count is odd and otherwise to the smallest odd count, the other odd counts in pairs of opposite slots nearest the centre, each missing it by a fraction of a slot (0.14 slot for {5 20 4 2} in 2 rows) |
 | Units that do not fill the rows | fully shorted filler units in the first and last slots, with one more column where that lets every count be centred |
 
 A unit of an even number of fingers begins and ends on the source, and the units of a row share their end strips on one diffusion. A unit of an odd number of fingers, such as the load mirror's one finger of 4/8 um, ends on its drain, so it cannot share that strip with the next unit. Each such unit therefore stands on its own diffusion, source, gate, drain. Units in the order's second half are drawn drain first, so the array stays point-symmetric and each device with an even count has as many units of each orientation. The end dummies stand on their own diffusions with the gate and both sides on the rail. LVS drops a dummy only when its drain, gate and source are all on one net. A dummy that shared a unit's drain strip would be a real device from that output to the rail, which no parameterised schematic can show.

@@ -1,31 +1,17 @@
 # Mirror currents in ngspice
 
 source [file join [file dirname [info script]] setup.tcl]
+source [file join [file dirname [info script]] spice.tcl]
 puts "mirror: simulating mirror currents on the schematic netlists"
 
 # Run one deck of tests/cases in its own folder
+# Refuse ngspice's errors as well as its exit status, because it can exit 0 after a failed operating point.
 proc simulate {deck names} {
     global root
     set folder [file join $root build simulations [file rootname $deck]]
-    file mkdir $folder
-    set channel [open [file join $root tests cases $deck]]
-    set text [read $channel]
-    close $channel
+    set text [text_of [file join $root tests cases $deck] simulate]
     set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) build/ [file join $root build]/] $text]
-    set channel [open [file join $folder $deck] w]
-    puts $channel $text
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck"
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck 2>@1} output]
-    cd $here
-    if {$status} {
-        error "simulate: ngspice failed on $deck: [lrange [split $output \n] end-5 end]"
-    }
-    return [figures $output $names]
+    return [figures [spice_run $folder $text] $names]
 }
 
 test figures-read {figures are read by name} -body {

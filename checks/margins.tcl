@@ -60,13 +60,7 @@ proc margins::number {value what} {
 
 # Read a whole file or fail naming it
 proc margins::read_text {path what} {
-    if {![file readable $path]} {
-        error "margins: cannot read the $what at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [grove::read_whole $path "margins: cannot read the $what at $path"]
 }
 
 # Split a TOML file into its tables

@@ -54,13 +54,7 @@ proc core::count {value what} {
 
 # Read a whole file or fail naming it
 proc core::read_text {path what} {
-    if {![file readable $path]} {
-        error "check_core: cannot read the $what at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [grove::read_whole $path "check_core: cannot read the $what at $path"]
 }
 
 # Read the sizes file

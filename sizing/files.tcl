@@ -2,6 +2,17 @@
 
 namespace eval grove {}
 
+# Read a whole file or fail naming it
+proc grove::read_whole {path message} {
+    if {![file readable $path]} {
+        error $message
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Write a file whole or not at all
 # Write beside it and rename, so that make never sees half a file from a run that failed.
 proc grove::write_whole {path text} {

@@ -4,13 +4,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] s
 
 # Read a whole file
 proc text_of {path what} {
-    if {![file readable $path]} {
-        error "$what: no file at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [grove::read_whole $path "$what: no file at $path"]
 }
 
 # Read ngspice's output and refuse one that reports a failure

@@ -56,7 +56,7 @@ The plan of the CSA was read for failures before design work began, and a second
      - A second mirror cell on ibias adds a second reference diode and halves the current of the first, and no generator draws a single transistor with its own source.
      - high
      - The mirror takes a list of unit counts, the reference first, that share one reference. grove::transistor draws a single transistor with free gate, drain, source and body.
-     - The mirror now takes one list of unit counts with the reference first, in one or more rows, common-centroid over the whole array. tests/mirror_sim.test simulates tc_mirror_n, units {5 20 4 2} of one 4/8 um finger in 3 rows, with 0.5 uA into ref, and its outputs give 2.014, 0.403 and 0.201 uA. It also simulates two mirror cells on one reference, where each takes half of it. The CSA uses one mirror3_n with units {5 100 2 1} for the reference, M4, the cascode reference stack and the replica, and its M4 carries 9.950 uA at tt (doc/csa.md). tests/layout_magic.test counts the transistor's drawn devices and checks that its end dummies are shorted to b, and tc_transistor passes signoff's LVS.
+     - The mirror now takes one list of unit counts with the reference first, in one or more rows, common-centroid over the whole array. tests/mirror_sim.test simulates tc_mirror_n, units {5 20 4 2} of one 4/8 um finger in 3 rows, with 0.5 uA into ref, and its outputs give 2.014, 0.403 and 0.201 uA in `bash .ci/run` at commit 37ec072. It also simulates two mirror cells on one reference, where each takes half of it. The CSA uses one mirror3_n with units {5 100 2 1} for the reference, M4, the cascode reference stack and the replica, and its M4 carries 9.950 uA at tt (doc/csa.md). tests/layout_magic.test counts the transistor's drawn devices and checks that its end dummies are shorted to b, and tc_transistor passes signoff's LVS.
    * - S3
      - If static_error_pct is the signed shortfall from Q/Cf_eff, a gain that is too high prints a negative error and passes the 0.5 % maximum.
      - medium

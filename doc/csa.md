@@ -131,4 +131,4 @@ The charge step, loop and noise benches are not written yet, so the gain, settli
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit b205a74, with an empty HOME and limited to two cores with taskset, took 1 min 39 s and ended with SIGNOFF OPEN and 554 passed, 10 failed (10 listed misses).
+`bash .ci/run` on a clean clone of commit 37ec072, with an empty HOME and limited to two cores with taskset, took 1 min 23 s and ended with SIGNOFF OPEN and 557 passed, 10 failed (10 listed misses). The design has not changed since commit b205a74, whose figures this page gives.

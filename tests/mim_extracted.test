@@ -1,6 +1,7 @@
 # Extracted MIM array against the kit's capacitance terms
 
 source [file join [file dirname [info script]] setup.tcl]
+source [file join [file dirname [info script]] mim.tcl]
 puts "mim: comparing the extracted MIM array with a hand calculation"
 
 set netlist [file join $root build signoff csa netlists tc_mimarray.spice]
@@ -15,48 +16,6 @@ proc read_text {path what} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-# Read the nominal value of one kit parameter
-proc kit_parameter {text name} {
-    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*\\{(\[^\}\]*)\\}" $text -> body]} {
-        error "mim: the kit gives no parameter $name"
-    }
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    if {![regexp "^\\s*($number)\\s*(?:\\+\\s*corner_factor\\s*\\*\\s*$number)?\\s*\$" $body -> value]} {
-        error "mim: the kit's $name reads '$body', not a number"
-    }
-    return $value
-}
-
-# Check that the kit's model is C = ca (W + dw)(L + dw)
-proc kit_model_form {text} {
-    if {![regexp -indices {\.subckt\s+sky130_fd_pr__cap_mim_m3_1\s} $text found]} {
-        error "mim: the kit has no cap_mim_m3_1 model"
-    }
-    set end [string first ".ends" $text [lindex $found 1]]
-    if {$end < 0} {
-        error "mim: the kit's cap_mim_m3_1 model has no end"
-    }
-    regsub -all {\s+} [string range $text [lindex $found 1] $end] "" flat
-    set pieces [list "wc=\{w+sw_cap_mim_dw*1e6\}" "lc=\{l+sw_cap_mim_dw*1e6\}" \
-        "carea=\{sw_cap_mim_ca*wc*lc*" "c1c0c1c=\{carea\}"]
-    foreach piece $pieces {
-        if {[string first $piece $flat] < 0} {
-            error "mim: the cap_mim_m3_1 model lacks '$piece', so C = ca (W + dw)(L + dw) may not hold"
-        }
-    }
-    return 1
-}
-
-# Split a hand calculation into its area and perimeter parts, in fF
-proc hand_capacitance {ca dw W L units} {
-    set dw_um [expr {$dw * 1e6}]
-    set scale [expr {$units * $ca * 1e15}]
-    return [dict create \
-        area [expr {$scale * $W * $L}] \
-        perimeter [expr {$scale * ($dw_um * ($W + $L) + $dw_um * $dw_um)}] \
-        total [expr {$scale * ($W + $dw_um) * ($L + $dw_um)}]]
 }
 
 # Read the units of the extracted netlist
@@ -216,10 +175,7 @@ test extracted-units {the extracted netlist holds two active 2.4 um units and te
 } -result [list 2 [grove::mimarray_dummies 2 1]]
 
 test capacitance {the extracted array is within 5 % of the kit's terms} -body {
-    set parameters [read_text [file join $models parameters_cap_nom.spice] "kit's parameter file"]
-    set ca [kit_parameter $parameters sw_cap_mim_ca]
-    set dw [kit_parameter $parameters sw_cap_mim_dw]
-    kit_model_form [read_text [file join $models models_capacitors.spice] "kit's capacitor models"]
+    lassign [kit_terms $models nom] ca dw
     set hand [hand_capacitance $ca $dw 2.4 2.4 2]
     set simulated [simulated_capacitance $netlist]
     set total [dict get $hand total]

@@ -2,24 +2,9 @@
 
 source [file join [file dirname [info script]] setup.tcl]
 source [file join [file dirname [info script]] spice.tcl]
-source [file join $root sizing models.tcl]
 puts "rshunt: checking that rshunt moves the CSA's quiescent out - in by less than 1 mV"
 
 set cases [file join $root tests cases rshunt]
-
-# Read the options of a configuration's [spice] table
-proc spice_options {path} {
-    set inside 0
-    foreach line [split [text_of $path spice_options] \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            set inside [expr {$line eq {[spice]}}]
-        } elseif {$inside && [regexp {^options\s*=\s*"([^"]*)"$} $line -> options]} {
-            return $options
-        }
-    }
-    error "spice_options: $path has no options in its \[spice\] table"
-}
 
 # Drop rshunt from the options
 proc without_rshunt {options} {
@@ -30,37 +15,12 @@ proc without_rshunt {options} {
     return [join $kept]
 }
 
-# Take the supply bench's elements, the lines between its title and its control block
-proc supply_elements {path} {
-    set lines {}
-    foreach line [lrange [split [text_of $path supply_elements] \n] 1 end] {
-        if {[string match -nocase .control* [string trim $line]]} {
-            if {![regexp -line {^xdut\s} [join $lines \n]]} {
-                error "supply_elements: $path instantiates no xdut before its control block"
-            }
-            return $lines
-        }
-        lappend lines $line
-    }
-    error "supply_elements: $path has no control block"
-}
-
 # Write the deck of the quiescent level at tt
-# Take 27 C, the temperature of the specification's tt corner.
 proc quiescent_deck {options netlist} {
     global root
-    if {![file readable $netlist]} {
-        error "quiescent_deck: no CSA netlist at $netlist, run make build/netlist/csa.spice"
-    }
-    set lines [list "* CSA quiescent level at tt with options $options" \
-        [grove::model_cards tt] \
-        ".option $options" \
-        ".temp 27" \
-        ".param vdd=3.3" \
-        ".include [file normalize $netlist]"]
-    lappend lines {*}[supply_elements [file join $root benches supply.sp]] \
-        .control op "let out_minus_in_mv = (v(out) - v(in)) * 1e3" "print out_minus_in_mv" .endc .end
-    return [join $lines \n]
+    set elements [bench_elements [file join $root benches supply.sp]]
+    return [tt_deck "CSA quiescent level at tt with options $options" $options $netlist \
+        [join [list {*}$elements .control op "let out_minus_in_mv = (v(out) - v(in)) * 1e3" "print out_minus_in_mv" .endc .end] \n]]
 }
 
 # Compare the levels of two runs against 1 mV
@@ -115,7 +75,7 @@ test compare-garbled {an output with a garbled level fails} -body {
     refused {compare_cases garbled level} "figures: out_minus_in_mv = '*' is not a number"
 } -result refused
 test netlist-missing {a missing CSA netlist fails} -body {
-    refused {quiescent_deck reltol=1e-4 [file join $cases nowhere.spice]} "quiescent_deck: no CSA netlist at *nowhere.spice, *"
+    refused {quiescent_deck reltol=1e-4 [file join $cases nowhere.spice]} "tt_deck: no CSA netlist at *nowhere.spice, *"
 } -result refused
 
 # CSA schematic at tt

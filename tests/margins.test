@@ -42,7 +42,7 @@ test corners-missing {a missing specification fails} -body {
 # Simulator options
 test options-signoff {the sign-off gives its simulator options} -body {
     margins::options [file join $root signoff csa.toml]
-} -result {reltol=1e-4 abstol=1e-16 gmin=1e-15 rshunt=1e14}
+} -result {reltol=1e-5 abstol=1e-16 gmin=1e-15 rshunt=1e14}
 test options-missing {a sign-off without options fails} -body {
     refused {margins::options [file join $cases signoff_no_options.toml]} "margins: * has no options line under \\\[spice\\\]"
 } -result refused

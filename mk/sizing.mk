@@ -15,14 +15,14 @@ $(CORE_INPUTS): core-inputs
 	@echo '$(CSA_SIZES) $(CSA_PREDICTIONS)' | cmp -s - $@ || echo '$(CSA_SIZES) $(CSA_PREDICTIONS)' > $@
 
 # Check one corner
-$(BUILD)/sizing/check/%/figures.txt: sizing/check_core.tcl sizing/models.tcl sizing/files.tcl $(CSA_SIZES) $(CSA_PREDICTIONS) $(CORE_INPUTS)
+$(BUILD)/sizing/check/%/figures.txt: sizing/check_core.tcl benches/step.tcl sizing/models.tcl sizing/files.tcl $(CSA_SIZES) $(CSA_PREDICTIONS) $(CORE_INPUTS)
 	@mkdir -p $(@D)
 	@echo "core: checking $*"
 	@tclsh sizing/check_core.tcl $* $(CSA_SIZES) $(CSA_PREDICTIONS) $(@D) > $(@D)/check.log 2>&1 \
 		|| { cat $(@D)/check.log; exit 1; }
 
 # Collect the corners
-$(BUILD)/sizing/core_check.csv: sizing/core_table.tcl sizing/check_core.tcl sizing/files.tcl $(CSA_PREDICTIONS) $(CORE_FOLDERS:%=%/figures.txt)
+$(BUILD)/sizing/core_check.csv: sizing/core_table.tcl sizing/check_core.tcl benches/step.tcl sizing/files.tcl $(CSA_PREDICTIONS) $(CORE_FOLDERS:%=%/figures.txt)
 	@tclsh sizing/core_table.tcl $(CSA_PREDICTIONS) $@ $(CORE_FOLDERS) > $(BUILD)/sizing/core_check.log 2>&1 \
 		|| { cat $(BUILD)/sizing/core_check.log; exit 1; }
 	@echo "core: wrote $@"

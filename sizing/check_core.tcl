@@ -1,6 +1,7 @@
 # Core check of the sized CSA
 
 source [file join [file dirname [info script]] models.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches step.tcl]
 
 namespace eval core {
     variable charges {1 10 25}
@@ -163,116 +164,16 @@ proc core::read_values {path names} {
     return $values
 }
 
-# Read one waveform that ngspice wrote
-# Check the header, so that a column that ngspice left out or moved cannot be read as another.
-proc core::read_waveform {path names} {
-    if {![file exists $path]} {
-        error "check_core: no waveform at $path"
-    }
-    set lines [split [string trim [read_text $path waveform]] \n]
-    if {[llength $lines] < 2} {
-        error "check_core: $path holds no data"
-    }
-    if {[catch {join [lindex $lines 0]} header] || $header ne [join $names]} {
-        error "check_core: $path has the columns '[string trim [lindex $lines 0]]', not '[join $names]'"
-    }
-    set number 1
-    set previous -Inf
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[catch {llength $line} length] || $length != [llength $names]} {
-            error "check_core: line $number of $path has not [llength $names] values"
-        }
-        foreach name $names value $line {
-            lappend columns($name) [number $value "value on line $number of $path"]
-        }
-        if {[lindex $line 0] < $previous} {
-            error "check_core: time runs backwards on line $number of $path"
-        }
-        set previous [lindex $line 0]
-    }
-    set result {}
-    foreach name $names {
-        dict set result $name $columns($name)
-    }
-    return $result
-}
-
-# Interpolate a waveform at one time
-proc core::value_at {times values time} {
-    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
-        error "check_core: the waveform does not reach $time s"
-    }
-    set index 0
-    foreach t $times {
-        if {$t >= $time} break
-        incr index
-    }
-    if {$index == 0 || [lindex $times $index] == $time} {
-        return [lindex $values $index]
-    }
-    set t1 [lindex $times $index-1]
-    set t2 [lindex $times $index]
-    set v1 [lindex $values $index-1]
-    set v2 [lindex $values $index]
-    return [expr {$v1 + ($v2 - $v1) * ($time - $t1) / ($t2 - $t1)}]
-}
-
-# Fit a straight line to a time window
-# Return the slope and the value at time zero.
-proc core::fit_line {times values from to} {
-    if {[lindex $times 0] > $from || [lindex $times end] < $to} {
-        error "check_core: the waveform runs from [lindex $times 0] s to [lindex $times end] s and does not cover the fit window $from s to $to s"
-    }
-    set inside {}
-    foreach t $times v $values {
-        if {$t >= $from && $t <= $to} {
-            lappend inside $t $v
-        }
-    }
-    set n [expr {[llength $inside] / 2}]
-    if {$n < 2} {
-        error "check_core: the fit window $from s to $to s holds $n samples"
-    }
-
-    # Centre the window, so that the sums keep their precision
-    set time_sum 0.0
-    set value_sum 0.0
-    foreach {t v} $inside {
-        set time_sum [expr {$time_sum + $t}]
-        set value_sum [expr {$value_sum + $v}]
-    }
-    set time_mean [expr {$time_sum / $n}]
-    set value_mean [expr {$value_sum / $n}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach {t v} $inside {
-        set sxx [expr {$sxx + ($t - $time_mean) ** 2}]
-        set sxy [expr {$sxy + ($t - $time_mean) * ($v - $value_mean)}]
-    }
-    if {$sxx <= 0} {
-        error "check_core: the fit window $from s to $to s holds one time only"
-    }
-    set slope [expr {$sxy / $sxx}]
-    return [list $slope [expr {$value_mean - $slope * $time_mean}]]
-}
-
-# Evaluate a fitted line
-proc core::line_at {line time} {
-    lassign $line slope offset
-    return [expr {$offset + $slope * $time}]
-}
-
 # Measure one step
 # Count the amplitude positive for a falling output, so that a step the wrong way gives a negative gain.
 proc core::step {times values} {
     variable start
     variable fit
-    set quiescent [value_at $times $values $start]
-    set line [fit_line $times $values \
+    set quiescent [step::value_at $times $values $start]
+    set line [step::fit_line $times $values \
         [expr {$start + [lindex $fit 0]}] [expr {$start + [lindex $fit 1]}]]
     return [dict create quiescent $quiescent line $line \
-        amplitude [expr {$quiescent - [line_at $line $start]}]]
+        amplitude [expr {$quiescent - [step::line_at $line $start]}]]
 }
 
 # Time the settling from the charge
@@ -285,7 +186,7 @@ proc core::settle {times values line amplitude} {
     set index 0
     set deviations {}
     foreach t $times v $values {
-        set deviation [expr {$v - [line_at $line $t]}]
+        set deviation [expr {$v - [step::line_at $line $t]}]
         lappend deviations $deviation
         if {$t >= $start && abs($deviation) > $limit} {
             set last $index
@@ -514,12 +415,12 @@ proc core::figures {folder} {
     }
 
     # Read the charge curve
-    set curve [charge_curve [read_waveform [file join $folder ramp.data] {time v(hold) v(ramp) v(charge)}]]
+    set curve [charge_curve [step::read_waveform [file join $folder ramp.data] {v(hold) v(ramp) v(charge)}]]
     dict set figures cf_ff [expr {1e15 * [charge_at $curve 1.0]}]
 
     # Measure each step
     foreach charge $charges {
-        set waveform [read_waveform [file join $folder step_$charge.data] {time v(out)}]
+        set waveform [step::read_waveform [file join $folder step_$charge.data] {v(out)}]
         set times [dict get $waveform time]
         set values [dict get $waveform v(out)]
         set measured [step $times $values]

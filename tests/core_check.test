@@ -9,7 +9,7 @@ set cases [file join $root tests cases core]
 # Read one synthetic waveform of the output
 proc output {name} {
     global cases
-    set waveform [core::read_waveform [file join $cases $name.data] {time v(out)}]
+    set waveform [step::read_waveform [file join $cases $name.data] {v(out)}]
     return [list [dict get $waveform time] [dict get $waveform v(out)]]
 }
 
@@ -25,7 +25,7 @@ proc settle_ns {name} {
 # Read the synthetic run's charge curve of 20 fF
 proc curve {} {
     global cases
-    return [core::charge_curve [core::read_waveform [file join $cases run ramp.data] {time v(hold) v(ramp) v(charge)}]]
+    return [core::charge_curve [step::read_waveform [file join $cases run ramp.data] {v(hold) v(ramp) v(charge)}]]
 }
 
 # Round for comparison
@@ -43,7 +43,7 @@ test step-line {the fit finds the known line and its amplitude} -body {
 } -result {2.000000 100.000 1.000000}
 test step-short {a waveform that ends inside the fit window fails} -body {
     lassign [output short] times values
-    refused {core::step $times $values} "check_core: the waveform runs from * and does not cover the fit window *"
+    refused {core::step $times $values} "step: the waveform runs from * and does not cover the fit window *"
 } -result refused
 
 # Settling against 150 ns, above and below the band
@@ -109,16 +109,16 @@ test figures-run {the figures of a synthetic run} -body {
 
 # Waveform and run inputs
 test waveform-missing {a missing waveform fails} -body {
-    refused {output nowhere} "check_core: no waveform at *nowhere.data"
+    refused {output nowhere} "step: no waveform at *nowhere.data"
 } -result refused
 test waveform-garbled {a garbled number in a waveform fails} -body {
-    refused {output garbled} "check_core: value on line 4 of * '1.0000x000e+00' is not a number"
+    refused {output garbled} "step: value on line 4 of * '1.0000x000e+00' is not a number"
 } -result refused
 test waveform-empty {a run that wrote no data fails} -body {
-    refused {output empty} "check_core: * holds no data"
+    refused {output empty} "step: * holds no data"
 } -result refused
 test waveform-columns {a waveform with other columns fails} -body {
-    refused {core::read_waveform [file join $cases line.data] {time v(in)}} "check_core: * has the columns 'time            v(out)', not 'time v(in)'"
+    refused {step::read_waveform [file join $cases line.data] {v(in)}} "step: * has the columns 'time            v(out)', not 'time v(in)'"
 } -result refused
 test quiescent-empty {a run that printed no operating point fails} -body {
     set empty [file join $cases empty.data]

@@ -51,12 +51,17 @@ $(BUILD)/gmid/%.csv $(GMID_PLOTS:%=$(BUILD)/gmid/plots/\%_%.png): sizing/gmid.tc
 		|| { cat $(BUILD)/gmid/$*.log; exit 1; }
 	@echo "gmid: wrote $(BUILD)/gmid/$*.csv and its plots"
 
-# Copy the plots that the sizing guide shows
-plots: $(GUIDE_PLOTS)
+# Copy the plots that the sizing guide shows, and plot the charge step at tt
+plots: $(GUIDE_PLOTS) doc/csa/step_tt.png
 
 doc/sizing/%.png: $(BUILD)/gmid/plots/%.png
 	@mkdir -p $(@D)
 	cp $< $@
+
+# Step the schematic at tt through signoff and plot the run
+doc/csa/step_tt.png: benches/step.sp benches/step.tcl benches/step_plot.tcl signoff/csa.toml $(XSCHEM_NETLIST_DIR)/csa.spice
+	signoff sim signoff/csa.toml step --corner tt --schematic --samples 0
+	tclsh benches/step_plot.tcl $(BUILD)/signoff/csa.sim.step/spec/step/tt $@
 
 sizing: $(SIZING)
 

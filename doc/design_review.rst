@@ -26,7 +26,7 @@ The plan of the CSA was read for failures before design work began, and a second
      - Shortening M1 alone to 0.5 um hardly moves the static error, because the cascode M2 shields M1's output resistance, so the short_input fault may not fail.
      - high
      - Sizes follow the specification alone. The patch shortens M1, and M2 too where they share one L, and is tried at all corners. If it stays inside the limit, it is kept and its miss is listed with its figures.
-     - Not built yet. The sizing put M1 at 0.5 um and M2 at 4 um, so the patch shortens M2 from 4 um to 0.5 um. The short_input fault run at all corners will show whether that fails the static error (pending row faults:short_input).
+     - Built on the schematic. The sizing put M1 at 0.5 um and M2 at 4 um, so tests/faults/short_input.patch shortens M2 from 4 um to 0.5 um. Tried at all 14 corners, it raises the static error to 0.41 to 1.10 %, over 0.5 % at 12 of them, and the fault entry short_input is caught by spec:static_error in `bash .ci/run` at commit 2ee6c6a (doc/csa.md).
    * - R4
      - A check for any closed tap ring around M1 passes when one of its two rings is removed, because the other still surrounds it.
      - medium
@@ -41,7 +41,7 @@ The plan of the CSA was read for failures before design work began, and a second
      - Cf_eff read at zero VDS across Mf includes Mf's steep capacitance, so a tiny loop-gain error reads as a large static error, and a long Mf makes the 1 fC gain differ from the 25 fC gain.
      - high
      - Cf_eff is measured with out held 0.5 V below in, where Mf is saturated, and Mf is at most 4 um long.
-     - Not built yet. The step bench will compare the 1 fC and 25 fC gains and Cf_eff with a hand value (pending row csa-design:benches).
+     - Built on the schematic. The measurement at 0.5 V was replaced by the held charge curve of finding D1, and Mf is 0.42/4 um. tests/step_csa.test at tt gives 39.9045 mV/fC at 1 fC against 39.7794 mV/fC at 25 fC, +0.315 % against 1 %, and cf_eff_ff of 25.113 fF against 25.100 fF from the kit's MIM terms, so Mf adds 0.012 fF at 1 V. Over the 16 corners the two gains differ by 0.4 % at most (doc/csa.md).
    * - R7
      - Through the loop probe, Mf's DC path makes the feedback factor 1 at DC, so the loop gain at very low frequency is far too high for the static-error comparison.
      - medium
@@ -51,7 +51,7 @@ The plan of the CSA was read for failures before design work began, and a second
      - The worst output headroom, slow and cold at 3.0 V with low capacitors, is never run with a charge. The specification's ss_cold_3v0 has high capacitors, so its swing is smaller, and the planned corner study runs only the supply bench.
      - high
      - The corner study runs the step bench at every crossing, ss at -20 C and 3.0 V with low capacitors and ss at 85 C with low capacitors among them. A miss there is mended and the crossing kept as a corner of the project's configuration.
-     - Not built yet (pending row study:corner_crossings).
+     - Built on the schematic for the two named crossings, which signoff/csa.toml keeps as the corners ss_cold_3v0_low and ss_hot_low, so every row runs there. The step bench settles in 137.6 and 113.7 ns there, with static errors of at most 0.139 and 0.131 %, at commit 2ee6c6a. The study of the other crossings is not written yet (pending row study:corner_crossings).
    * - S2
      - A second mirror cell on ibias adds a second reference diode and halves the current of the first, and no generator draws a single transistor with its own source.
      - high
@@ -61,7 +61,7 @@ The plan of the CSA was read for failures before design work began, and a second
      - If static_error_pct is the signed shortfall from Q/Cf_eff, a gain that is too high prints a negative error and passes the 0.5 % maximum.
      - medium
      - static_error_pct is the absolute deviation from Q/Cf_eff at each charge.
-     - Not built yet. The step bench's post script gets tests with steps just past the limit in both directions (pending row csa-design:benches).
+     - Built. benches/step.tcl takes the absolute deviation, and tests/step.test reads a step 0.51 % too large and one 0.51 % too small as 0.51 %, and 0.49 % each way as 0.49 %.
 
 Review of the changed plan
 --------------------------
@@ -80,8 +80,8 @@ The feasibility run changed the current budget, the mirror's interface, the repl
    * - C1
      - Mf's capacitance between in and out near zero VDS makes a fixed Cf_eff wrong for small steps, so a 1 fC step reads too large and a higher loop gain makes the static error worse.
      - high
-     - static_error_pct is |Q_fb(V) - Q|/Q, with the feedback network's charge curve measured by a 100 ns ramp of out over the step's own excursion.
-     - Not built yet. The step bench and its post script come with the next part (pending row csa-design:benches).
+     - static_error_pct is ``|Q_fb(V) - Q| / Q``, with the feedback network's charge curve held quasi-statically on the stepped instance (findings D1 and D2).
+     - Built on the schematic. The static error at 1 fC is 0.099 % at tt and at most 0.184 % over the 16 corners, and the 1 fC and 25 fC static errors at tt are 0.099 and 0.104 % (doc/csa.md).
    * - C2
      - A replica of Mf at the same density as M1 gives Rf of only a few megaohms, far below the 2 GOhm that Rf Cf of 50 us needs.
      - high
@@ -91,7 +91,7 @@ The feasibility run changed the current budget, the mirror's interface, the repl
      - With M1 already at the kit's shortest L, the short_input patch changes nothing unless it shortens M2 too.
      - high
      - The patch shortens the stacked pair, M1 and M2, and is tried at all corners. If it still passes, it stays as a listed miss.
-     - Not built yet (pending row faults:short_input).
+     - Built on the schematic. The patch shortens M2, the fault is caught at 12 of the 14 corners, and the result is in row R3.
    * - C4
      - vfb starts near vdd when the supply ramps, which leaves in without a DC path until the replica pulls vfb down, and the circuit has only one DC solution, so no rule keyed to a zero-current state fires.
      - medium
@@ -103,3 +103,52 @@ The feasibility run changed the current budget, the mirror's interface, the repl
      - The budget is stated at the worst corner, a new branch is paid from the cascode bias or from M1, and a start-up device draws no static current.
      - Built on the schematic. The bias network draws 1.6 uA with the reference, and signoff sim gives 11.516 to 11.586 uA over the corners at 3.3 V and at most 11.787 uA over the mismatch samples. The follower's 0.6 uA was paid by running the two stacks at 0.2 uA each, against the plan's 0.9 uA for both. The block has no start-up device (doc/csa.md).
 
+Review of the drawn schematic and the layout step
+-------------------------------------------------
+
+The charge step of the drawn schematic and the CSA's cells drawn with the library gave seven more cases. D1 and D2 are built. The layout cases wait for the CSA layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A 100 ns ramp of out reads the feedback charge of small steps too high, because the internal nodes still carry displacement current 3 ns into the ramp.
+     - high
+     - Q_fb is read quasi-statically, with out held at levels 2 mV apart up to 40 mV and coarser up to 1.6 V, each held until the internal nodes settle, and a second method agrees at tt.
+     - Built on the schematic. benches/step.sp holds each level for 195 or 295 ns and takes Mf's DC current out of the charge. tests/step_csa.test compares cf_eff_ff with a 100 kHz AC curve at the same levels, 25.1125 against 25.1119 fF, +0.003 % against 0.3 %, and Q_fb(40 mV) reads 1.00141 against 1.00118 fC, at commit 2ee6c6a.
+   * - D2
+     - A second CSA instance for the charge curve draws its own mismatch, so the static error on mismatch is read against another circuit.
+     - high
+     - The curve is taken on the stepped instance, with in and out held through resistors that the deck switches with alter.
+     - Built on the schematic. static_error_mc reads 0.095 to 0.110 % over the 30 samples, and cf_eff_ff spreads from 24.99 to 25.18 fF with each sample's own MIM draw (doc/csa.md).
+   * - L1
+     - The in to out coupling of the drawn cells is about 2.1 fF, not the 0.5 fF that Cf was centred on.
+     - high
+     - The wiring term is measured on the extracted netlist and Cf is re-centred there.
+     - Not built yet. On the schematic the gain reads up to 48.45 mV/fC at the low-capacitor corners (pending rows csa:spec:charge_gain and csa-design:layout).
+   * - L2
+     - The drawn cells load out, in and M4's drain enough to use up the settling margin.
+     - high
+     - Bus orders keep the named nodes apart, and the extracted capacitances go into the sizing's settling budget.
+     - Not built yet (pending row csa-design:layout). The schematic settles in 137.6 ns at the worst crossing.
+   * - L3
+     - Re-simulating the per-finger extracted netlist overruns the sign-off budget.
+     - high
+     - One transient a charge, one held staircase, and the extracted step run timed before the bench is fixed.
+     - Partly built. The bench runs one transient a charge and one staircase. A scratch per-finger copy of the schematic netlist, 321 devices, ran the bench at ss_cold_3v0 in 45.4 s against 3.4 s for the schematic (doc/csa.md).
+   * - L4
+     - No primitive ties a well to a net other than vdd.
+     - medium
+     - The ring or the transistor primitive takes the net of its well tie.
+     - Not built yet (pending row csa-design:layout).
+   * - L5
+     - The bare cells already exceed the 0.02 mm2 stretch area.
+     - low
+     - A gate-capacitor row for the bypass capacitors, and the area printed by signoff.
+     - Not built yet (pending row csa-design:layout).

@@ -2,7 +2,7 @@
 
 grove-cells is a library of layout primitives for the SKY130 thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1 at a 3.3 V supply. A charge-sensitive amplifier (CSA) built only from these primitives proves the library. Magic Tcl generators draw every layout from source, xschem netlists every schematic, and the `signoff` command judges the result against the specification in signoff/csa.limits.toml.
 
-This release holds six primitives, the guard ring, the current mirror, the differential pair, the cascode pair, the single transistor and the MIM capacitor array, and their eight test cells. It also holds the gm/ID tables of both devices, the sizing of the CSA, and the CSA schematic with its bias network, checked at the 14 corners for supply current, feedback resistance, start-up and saturation margins. The parts still to come are listed in signoff/pending.
+This release holds six primitives, the guard ring, the current mirror, the differential pair, the cascode pair, the single transistor and the MIM capacitor array, and their eight test cells. It also holds the gm/ID tables of both devices, the sizing of the CSA, and the CSA schematic with its bias network, checked at the 14 corners, two crossings and 30 mismatch samples for supply current, feedback resistance, start-up, saturation margins and the charge step. The parts still to come are listed in signoff/pending.
 
 ## Set-up
 
@@ -14,7 +14,7 @@ You need these tools on PATH.
 | Magic | draws layouts from lib/ and cells/, writes GDS and LEF |
 | xschem | netlists the schematics in xschem/ |
 | ngspice | simulates benches |
-| gnuplot with pngcairo | plots the gm/ID tables (Debian package gnuplot-nox) |
+| gnuplot with pngcairo | plots the gm/ID tables and the charge step (Debian package gnuplot-nox) |
 | netgen | layout against schematic, run by signoff |
 | openvaf | compiles the Verilog-A model, once it is written |
 | tclsh with tcllib | tcltest for the unit tests, json and csv for reports |
@@ -137,7 +137,7 @@ sizing/gmid.tcl sweeps both thick-oxide devices at eight lengths and six corners
 
 ## CSA
 
-xschem/csa.sch is the CSA with its bias network, drawn from the library's symbols, and xschem/csa.sym its symbol with the ports vdd, vss, ibias, in and out. The schematic reads every size and unit count from design/csa_sizes.tcl through xschem/csa_values.tcl, and the netlist build stops with a message when that file is missing or garbled. benches/supply.sp prints the supply current and Mf's resistance, and benches/startup.sp ramps the supply. `make margins` runs checks/margins.tcl, which tabulates every device's saturation margin at the 14 corners in build/csa/margins.csv. doc/csa.md is the guide, with the figures.
+xschem/csa.sch is the CSA with its bias network, drawn from the library's symbols, and xschem/csa.sym its symbol with the ports vdd, vss, ibias, in and out. The schematic reads every size and unit count from design/csa_sizes.tcl through xschem/csa_values.tcl, and the netlist build stops with a message when that file is missing or garbled. benches/supply.sp prints the supply current and Mf's resistance, and benches/startup.sp ramps the supply. benches/step.sp steps the CSA at 1, 5, 10, 15, 20 and 25 fC and holds `out` in levels to read the feedback network's charge curve on the same instance, and its post script benches/step.tcl prints the gain, static error, settling time, nonlinearity and cf_eff_ff. signoff/csa.toml adds the corners ss_cold_3v0_low and ss_hot_low, the two crossings of design review finding S1, and plants the faults half_cf and short_input from tests/faults/. `make margins` runs checks/margins.tcl, which tabulates every device's saturation margin at the 14 corners in build/csa/margins.csv. doc/csa.md is the guide, with the figures.
 
 ## Tests
 
@@ -175,5 +175,7 @@ tests/benches.test runs benches/supply.sp and benches/startup.sp unchanged on st
 tests/rshunt.test runs build/netlist/csa.spice at tt with the kit's models and the [spice] options of signoff/csa.toml, and again without rshunt. It fails when the quiescent out minus in moves by 1 mV or more.
 
 tests/junctions.test checks the drain and source areas and perimeters that the primitives' schematics give the kit's devices, against strips of 0.29 um on each finger. ngspice evaluates those terms inside the kit's subcircuit, where W is the whole width, so the schematics write them over W/nf as the kit's own template does.
+
+tests/step.test runs the step post script on hand-made waveforms, staircases and leak tables from tests/cases/step: settling just inside and just outside the 0.1 % band on both sides, steps 0.49 % and 0.51 % too large and too small, nonlinearity with unequal deviations of opposite sign in both orders, a charge curve against its hand integral within 0.1 %, and missing and garbled inputs. tests/step_csa.test runs benches/step.sp unchanged on the CSA schematic at tt and compares cf_eff_ff with an AC-integrated charge curve within 0.3 % and with the kit's MIM terms within 3 %, the 1 fC gain with the 25 fC gain within 1 %, and settle_ns with ngspice's meas of the last band exit within 1 ns. doc/csa.md gives the figures.
 
 tests/margins.test covers checks/margins.tcl, its readers and the role of every device in the CSA netlist. tests/csa_bias.test compares the margins and Rf that sizing/size_csa.tcl predicts at tt from the gm/ID tables with the simulated ones, within 20 %. tests/csa_netlist.test builds the CSA netlist from a missing and from garbled sizes files and checks that the build stops with a message and leaves no netlist.

@@ -177,10 +177,9 @@ proc step::measure {waveform charge_fc} {
         amplitude [expr {$quiescent - [line_at $line $start]}]]
 }
 
-# Time the settling from the charge
-# Interpolate the band edge between the last sample outside and the next one.
-# A step still outside the band at the end reads as the whole run, so that it fails the limit instead of stopping the script.
-proc step::settle {times values line amplitude start} {
+# Find the last exit from the band around the fitted line
+# Interpolate the band edge between the last sample outside and the next one, and give no time where the output is still outside at the end.
+proc step::band_exit {times values line amplitude start} {
     variable band
     set limit [expr {abs($amplitude) * $band}]
     set last -1
@@ -198,15 +197,26 @@ proc step::settle {times values line amplitude start} {
         fail "the output never leaves the band of [format %.4g $limit] V after the charge"
     }
     if {$last == [llength $times] - 1} {
-        note "the output is still outside the band of [format %.4g $limit] V at the end of the run"
-        return [expr {[lindex $times end] - $start}]
+        return {}
     }
     set t1 [lindex $times $last]
     set t2 [lindex $times $last+1]
     set d1 [lindex $deviations $last]
     set d2 [lindex $deviations $last+1]
     set edge [expr {$d1 > 0 ? $limit : -$limit}]
-    return [expr {$t1 + ($t2 - $t1) * ($d1 - $edge) / ($d1 - $d2) - $start}]
+    return [expr {$t1 + ($t2 - $t1) * ($d1 - $edge) / ($d1 - $d2)}]
+}
+
+# Time the settling from the charge
+# A step still outside the band at the end reads as the whole run, so that it fails the limit instead of stopping the script.
+proc step::settle {times values line amplitude start} {
+    variable band
+    set exit [band_exit $times $values $line $amplitude $start]
+    if {$exit eq ""} {
+        note "the output is still outside the band of [format %.4g [expr {abs($amplitude) * $band}]] V at the end of the run"
+        return [expr {[lindex $times end] - $start}]
+    }
+    return [expr {$exit - $start}]
 }
 
 # Read the DC current through in at each hold level

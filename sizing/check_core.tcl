@@ -11,7 +11,6 @@ namespace eval core {
     variable step 0.1e-9
     variable stop 3.2e-6
     variable fit {1e-6 3e-6}
-    variable band 0.001
     variable ramp 1.3
     variable ramp_time 100e-9
     variable strip 0.29
@@ -177,35 +176,13 @@ proc core::step {times values} {
 }
 
 # Time the settling from the charge
-# Interpolate the band edge between the last sample outside and the next one.
 proc core::settle {times values line amplitude} {
     variable start
-    variable band
-    set limit [expr {abs($amplitude) * $band}]
-    set last -1
-    set index 0
-    set deviations {}
-    foreach t $times v $values {
-        set deviation [expr {$v - [step::line_at $line $t]}]
-        lappend deviations $deviation
-        if {$t >= $start && abs($deviation) > $limit} {
-            set last $index
-        }
-        incr index
+    set exit [step::band_exit $times $values $line $amplitude $start]
+    if {$exit eq ""} {
+        error "check_core: the output is still outside the band of [expr {abs($amplitude) * $step::band}] V at the end"
     }
-    if {$last < 0} {
-        error "check_core: the output never leaves the band of $limit V after the charge"
-    }
-    if {$last == [llength $times] - 1} {
-        error "check_core: the output is still outside the band of $limit V at the end"
-    }
-    set t1 [lindex $times $last]
-    set t2 [lindex $times $last+1]
-    set d1 [lindex $deviations $last]
-    set d2 [lindex $deviations $last+1]
-    set edge [expr {$d1 > 0 ? $limit : -$limit}]
-    set crossing [expr {$t1 + ($t2 - $t1) * ($d1 - $edge) / ($d1 - $d2)}]
-    return [expr {$crossing - $start}]
+    return [expr {$exit - $start}]
 }
 
 # Build the feedback copy's charge curve

@@ -41,7 +41,7 @@ The plan of the CSA was read for failures before design work began, and a second
      - Cf_eff read at zero VDS across Mf includes Mf's steep capacitance, so a tiny loop-gain error reads as a large static error, and a long Mf makes the 1 fC gain differ from the 25 fC gain.
      - high
      - Cf_eff is measured with out held 0.5 V below in, where Mf is saturated, and Mf is at most 4 um long.
-     - Built on the schematic. The measurement at 0.5 V was replaced by the held charge curve of finding D1, and Mf is 0.42/4 um. tests/step_csa.test at tt gives 39.9045 mV/fC at 1 fC against 39.7794 mV/fC at 25 fC, +0.315 % against 1 %, and cf_eff_ff of 25.113 fF against 25.100 fF from the kit's MIM terms, so Mf adds 0.012 fF at 1 V. Over the 16 corners the two gains differ by 0.4 % at most (doc/csa.md).
+     - Built on the schematic. The measurement at 0.5 V was replaced by the held charge curve of finding D1, and Mf is 0.42/4 um. tests/step_csa.test at tt gives 39.9045 mV/fC at 1 fC against 39.7794 mV/fC at 25 fC, +0.315 % against 1 %, and cf_eff_ff of 25.113 fF against 25.100 fF from the kit's MIM terms, so Mf adds 0.012 fF at 1 V. Over the 16 corners the two gains differ by 0.41 % at most, at ff_hot_3v0 (doc/csa.md).
    * - R7
      - Through the loop probe, Mf's DC path makes the feedback factor 1 at DC, so the loop gain at very low frequency is far too high for the static-error comparison.
      - medium

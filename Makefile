@@ -24,7 +24,7 @@ SIZING := $(BUILD)/sizing/csa_sizes.tcl $(BUILD)/sizing/predictions.csv $(BUILD)
 GMID_PLOTS := efficiency gain frequency
 GUIDE_PLOTS := $(foreach device,$(GMID_DEVICES),$(GMID_PLOTS:%=doc/sizing/$(device)_tt_%.png))
 
-.PHONY: all layouts netlists tables plots sizing test test-extracted check clean
+.PHONY: all layouts netlists tables plots sizing test trnoise test-extracted check clean
 all: layouts netlists tables sizing core-check margins
 
 include mk/xschem.mk
@@ -51,8 +51,8 @@ $(BUILD)/gmid/%.csv $(GMID_PLOTS:%=$(BUILD)/gmid/plots/\%_%.png): sizing/gmid.tc
 		|| { cat $(BUILD)/gmid/$*.log; exit 1; }
 	@echo "gmid: wrote $(BUILD)/gmid/$*.csv and its plots"
 
-# Copy the plots that the sizing guide shows, and plot the charge step at tt
-plots: $(GUIDE_PLOTS) doc/csa/step_tt.png
+# Copy the plots that the sizing guide shows, and plot the charge step and the loop gain at tt
+plots: $(GUIDE_PLOTS) doc/csa/step_tt.png doc/csa/loop_tt.png
 
 doc/sizing/%.png: $(BUILD)/gmid/plots/%.png
 	@mkdir -p $(@D)
@@ -62,6 +62,11 @@ doc/sizing/%.png: $(BUILD)/gmid/plots/%.png
 doc/csa/step_tt.png: benches/step.sp benches/step.tcl benches/step_plot.tcl signoff/csa.toml $(XSCHEM_NETLIST_DIR)/csa.spice
 	signoff sim signoff/csa.toml step --corner tt --schematic --samples 0
 	tclsh benches/step_plot.tcl $(BUILD)/signoff/csa.sim.step/spec/step/tt $@
+
+# Probe the schematic's loop at tt through signoff and plot its Bode diagram
+doc/csa/loop_tt.png: checks/probe.tcl benches/loop_plot.tcl signoff/csa.toml $(XSCHEM_NETLIST_DIR)/csa.spice
+	signoff sim signoff/csa.toml loop --corner tt --schematic --samples 0
+	tclsh benches/loop_plot.tcl $(BUILD)/signoff/csa.sim.loop/spec/loop/tt $@
 
 sizing: $(SIZING)
 
@@ -74,7 +79,11 @@ $(SIZING) &: sizing/size_csa.tcl sizing/models.tcl sizing/files.tcl signoff/csa.
 test: all
 	tclsh tests/run.tcl
 
-check: test
+# Compare the transient noise of trnoise sources with .noise at tt
+trnoise: $(XSCHEM_NETLIST_DIR)/csa.spice
+	tclsh checks/trnoise.tcl
+
+check: test trnoise
 	signoff run signoff/csa.toml
 	$(MAKE) --no-print-directory test-extracted
 

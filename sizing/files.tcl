@@ -34,13 +34,13 @@ proc grove::write_csv {path header rows} {
 
 # Run one deck in its own folder
 # Give ngspice one thread, so that make -j spreads the runs over the cores.
-proc grove::ngspice {folder deck log} {
+proc grove::ngspice {folder deck log {launcher {}}} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $channel
     set here [pwd]
     cd $folder
-    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck > $log 2>@1} message]
+    set status [catch {exec {*}$launcher env OMP_NUM_THREADS=1 ngspice -b $deck > $log 2>@1} message]
     cd $here
     if {$status} {
         error "ngspice failed on [file join $folder $deck]: $message"

@@ -66,3 +66,23 @@ proc grove::model_cards {process {passives typ} {library ""}} {
     }
     return [join $cards \n]
 }
+
+# Read the options of a sign-off configuration's [spice] table
+proc grove::spice_options {path} {
+    set inside 0
+    foreach line [split [grove::read_whole $path "spice_options: no file at $path"] \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set inside [expr {$line eq {[spice]}}]
+        } elseif {$inside && [regexp {^options\s*=\s*"([^"]*)"$} $line -> options]} {
+            return $options
+        }
+    }
+    error "spice_options: $path has no options in its \[spice\] table"
+}
+
+# Write the models, options, temperature and supply at tt as signoff does
+# Take 27 C, the temperature of the specification's tt corner.
+proc grove::tt_header {options} {
+    return [join [list [grove::model_cards tt] ".option $options" ".temp 27" ".param vdd=3.3"] \n]
+}

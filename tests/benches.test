@@ -6,19 +6,10 @@ puts "benches: running the supply and start-up benches on stand-in CSAs of ideal
 
 set cases [file join $root tests cases benches]
 
-# Run one bench deck unchanged on a stand-in
-# Prepend only what signoff supplies and a stand-in uses, the supply's parameter and the cell, and leave out the kit's models.
+# Run one bench deck on a stand-in of this file's cases
 proc bench {case name standin {parameters {}}} {
     global root cases
-    set deck [text_of [file join $root benches $name.sp] bench]
-    set cell [text_of [file join $cases $standin.spice] bench]
-    set lines [list "* $name bench on $standin" ".param vdd=3.3"]
-    dict for {parameter value} $parameters {
-        lappend lines ".param $parameter=$value"
-    }
-    lappend lines $cell $deck
-    puts "benches: running $name.sp on $standin[expr {[dict size $parameters] ? " with $parameters" : ""}]"
-    return [spice_run [file join $root build simulations benches $case] [join $lines \n]]
+    return [standin_bench [file join $root build simulations benches $case] $name [file join $cases $standin.spice] $parameters]
 }
 
 # Read the start-up error of one stand-in's offsets in mV

@@ -41,10 +41,10 @@ proc compare_cases {with without} {
 
 # Options
 test options-read {the options of the [spice] table are read} -body {
-    spice_options [file join $cases options.toml]
+    grove::spice_options [file join $cases options.toml]
 } -result {reltol=1e-4 gmin=1e-15 rshunt=1e14}
 test options-missing {a configuration without [spice] options fails} -body {
-    refused {spice_options [file join $cases no_options.toml]} "spice_options: * has no options in its \\\[spice\\\] table"
+    refused {grove::spice_options [file join $cases no_options.toml]} "spice_options: * has no options in its \\\[spice\\\] table"
 } -result refused
 test options-drop {rshunt is dropped and the rest kept} -body {
     without_rshunt "reltol=1e-4 rshunt=1e14 gmin=1e-15"
@@ -80,7 +80,7 @@ test netlist-missing {a missing CSA netlist fails} -body {
 
 # CSA schematic at tt
 test rshunt-tt {removing rshunt moves the quiescent out - in by less than 1 mV} -body {
-    set options [spice_options [file join $root signoff csa.toml]]
+    set options [grove::spice_options [file join $root signoff csa.toml]]
     set netlist [file join $root build netlist csa.spice]
     set outputs {}
     foreach {case chosen} [list with $options without [without_rshunt $options]] {

@@ -34,20 +34,6 @@ proc spice_run {folder text} {
     return [spice_output $log]
 }
 
-# Read the options of a configuration's [spice] table
-proc spice_options {path} {
-    set inside 0
-    foreach line [split [text_of $path spice_options] \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            set inside [expr {$line eq {[spice]}}]
-        } elseif {$inside && [regexp {^options\s*=\s*"([^"]*)"$} $line -> options]} {
-            return $options
-        }
-    }
-    error "spice_options: $path has no options in its \[spice\] table"
-}
-
 # Take a bench's elements, the lines between its title and its control block
 proc bench_elements {path} {
     set lines {}
@@ -63,18 +49,49 @@ proc bench_elements {path} {
     error "bench_elements: $path has no control block"
 }
 
-# Write a deck of the CSA netlist at tt as signoff does
-# Put the models, options, temperature, supply and cell before the body, and take 27 C, the temperature of the specification's tt corner.
+# Write a deck of the CSA netlist at tt
 proc tt_deck {title options netlist body} {
     if {![file readable $netlist]} {
         error "tt_deck: no CSA netlist at $netlist, run make build/netlist/csa.spice"
     }
-    set lines [list "* $title" \
-        [grove::model_cards tt] \
-        ".option $options" \
-        ".temp 27" \
-        ".param vdd=3.3" \
-        ".include [file normalize $netlist]" \
-        $body]
-    return [join $lines \n]
+    return [join [list "* $title" [grove::tt_header $options] ".include [file normalize $netlist]" $body] \n]
+}
+
+# Run the loop probe on the CSA netlist at tt as signoff does
+# Give the probe signoff's settings for the run and put back those of the caller.
+proc tt_probe {folder netlist} {
+    source [file join $::root checks probe.tcl]
+    if {![file readable $netlist]} {
+        error "tt_probe: no CSA netlist at $netlist, run make build/netlist/csa.spice"
+    }
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    grove::write_whole $header [grove::tt_header [grove::spice_options [file join $::root signoff csa.toml]]]
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_NETLIST [file normalize $netlist] SIGNOFF_HEADER $header \
+        SIGNOFF_DIR [file normalize $folder] SIGNOFF_CORNER tt SIGNOFF_VDD 3.3 SIGNOFF_TEMP 27]
+    set status [catch {probe::run} result]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    if {$status} {
+        error $result
+    }
+    return $result
+}
+
+# Run one bench deck unchanged on a stand-in
+# Prepend only what signoff supplies and a stand-in uses, the supply's parameter and the cell, and leave out the kit's models.
+proc standin_bench {folder name standin {parameters {}}} {
+    set deck [text_of [file join $::root benches $name.sp] bench]
+    set cell [text_of $standin bench]
+    set label [file rootname [file tail $standin]]
+    set lines [list "* $name bench on $label" ".param vdd=3.3"]
+    dict for {parameter value} $parameters {
+        lappend lines ".param $parameter=$value"
+    }
+    lappend lines $cell $deck
+    puts "benches: running $name.sp on $label[expr {[dict size $parameters] ? " with $parameters" : ""}]"
+    return [spice_run $folder [join $lines \n]]
 }

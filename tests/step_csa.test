@@ -67,7 +67,7 @@ proc ac_charges {capacitances} {
 # Run the step bench unchanged on the schematic at tt
 proc tt_step {} {
     global bench folder netlist
-    set options [spice_options [file join $::root signoff csa.toml]]
+    set options [grove::spice_options [file join $::root signoff csa.toml]]
     set deck [tt_deck "CSA step bench at tt" $options $netlist [text_of $bench tt_step]]
     puts "step_csa: running benches/step.sp on the schematic at tt"
     set began [clock milliseconds]
@@ -151,6 +151,73 @@ test settle-meas {settle_ns agrees with ngspice's meas of the last band exit wit
     set meas [dict get $tt settle_meas_ns]
     puts "step_csa: settle_ns [format %.3f $settle] from the post script, [format %.3f $meas] from meas"
     expr {abs($settle - $meas) <= 1.0}
+} -result 1
+
+# Read the input node of the opened loop at one frequency
+# Rerun the probe's own deck with the voltage injection alone, and take the capacitance at in from the current through Cf.
+proc opened_input {probe frequency} {
+    global folder
+    set deck [text_of [file join $probe probe.sp] opened_input]
+    set control [join [list .control "ac lin 1 $frequency $frequency" {print v(feedback) v(in) v(xdut.input_drain)} .endc .end] \n]
+    set deck "[string range $deck 0 [expr {[string first .control $deck] - 1}]]$control"
+    set output [spice_run [file join $folder opened_[format %.0f $frequency]] $deck]
+    foreach name {v(feedback) v(in) v(xdut.input_drain)} {
+        regsub -all {[()]} $name {\\&} pattern
+        if {![regexp -line "^$pattern = (\\S+),(\\S+)\$" $output -> real imaginary]} {
+            error "opened_input: ngspice printed no complex $name"
+        }
+        dict set voltages $name [list [step::number $real $name] [step::number $imaginary $name]]
+    }
+    lassign [dict get $voltages v(feedback)] feedback_real feedback_imaginary
+    lassign [dict get $voltages v(in)] in_real in_imaginary
+    lassign [dict get $voltages v(xdut.input_drain)] drain_real drain_imaginary
+    set in_squared [expr {$in_real ** 2 + $in_imaginary ** 2}]
+    set ratio [expr {hypot($feedback_real - $in_real, $feedback_imaginary - $in_imaginary) / sqrt($in_squared)}]
+    set drain_gain [expr {-($drain_real * $in_real + $drain_imaginary * $in_imaginary) / $in_squared}]
+    return [list $ratio $drain_gain]
+}
+
+# Static error against the loop gain
+# Read the probe at 1 kHz, where Mf is out of the loop and the cascode node still follows the output.
+test static-loop {static_error_pct agrees with 1/(1+T0) from loop_gain_db within a factor of 1.5} -body {
+    set probe [file join $folder probe]
+    set loop [tt_probe $probe $netlist]
+    set gain [expr {10 ** ([dict get $loop loop_gain_db] / 20.0)}]
+    set expected [expr {100.0 / (1.0 + $gain)}]
+    set worst 0.0
+    foreach charge {1 10 25} {
+        set error [figure $tt static_error_pct $charge]
+        set factor [expr {max($error / $expected, $expected / $error)}]
+        puts [format "step_csa: static_error_pct %.4f at %d fC against 1/(1+T0) = %.4f %% with T0 = %.1f, a factor of %.2f" \
+            $error $charge $expected $gain $factor]
+        set worst [expr {max($worst, $factor)}]
+    }
+    expr {$worst <= 1.5}
+} -result 1
+
+# Static error against the loop gain with in's capacitance at 1 MHz
+# Scale T0 by the feedback factor at 1 MHz, where the cascode node no longer multiplies M1's gate-drain capacitance, because the step's fit window of 1 to 3 us sees that capacitance rather than the one at 1 kHz.
+test static-loop-fast {static_error_pct agrees with 1/(1+T0) at the feedback factor of 1 MHz within a factor of 1.5} -body {
+    set probe [file join $folder probe]
+    set gain [expr {10 ** ([dict get [probe::figures $probe] loop_gain_db] / 20.0)}]
+    set factors {}
+    foreach frequency {1e3 1e6} {
+        lassign [opened_input $probe $frequency] ratio drain_gain
+        puts [format "step_csa: at %.0f Hz in the opened loop, Cf over the rest of in is 1 to %.2f and M1's drain moves %.1f times in, inverted" \
+            $frequency $ratio $drain_gain]
+        lappend factors [expr {1.0 / (1.0 + $ratio)}]
+    }
+    set fast_gain [expr {$gain * [lindex $factors 1] / [lindex $factors 0]}]
+    set expected [expr {100.0 / (1.0 + $fast_gain)}]
+    set worst 0.0
+    foreach charge {1 10 25} {
+        set error [figure $tt static_error_pct $charge]
+        set factor [expr {max($error / $expected, $expected / $error)}]
+        puts [format "step_csa: static_error_pct %.4f at %d fC against %.4f %% with T0 = %.1f at the feedback factor of 1 MHz, a factor of %.2f" \
+            $error $charge $expected $fast_gain $factor]
+        set worst [expr {max($worst, $factor)}]
+    }
+    expr {$worst <= 1.5}
 } -result 1
 
 cleanupTests

@@ -1,0 +1,4 @@
+* Options and supply of a signoff header, without the kit
+.option reltol=1e-5 abstol=1e-16 gmin=1e-15 rshunt=1e14
+.temp 27
+.param vdd=3.3

@@ -1,0 +1,2 @@
+* Shaper input with a resistor that lacks a node
+rbroken out

@@ -2,7 +2,7 @@
 
 grove-cells is a library of layout primitives for the SKY130 thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1 at a 3.3 V supply. A charge-sensitive amplifier (CSA) built only from these primitives proves the library. Magic Tcl generators draw every layout from source, xschem netlists every schematic, and the `signoff` command judges the result against the specification in signoff/csa.limits.toml.
 
-This release holds six primitives, the guard ring, the current mirror, the differential pair, the cascode pair, the single transistor and the MIM capacitor array, and their eight test cells. It also holds the gm/ID tables of both devices, the sizing of the CSA, and the CSA schematic with its bias network, checked at the 14 corners, two crossings and 30 mismatch samples for supply current, feedback resistance, start-up, saturation margins and the charge step. The parts still to come are listed in signoff/pending.
+This release holds six primitives, the guard ring, the current mirror, the differential pair, the cascode pair, the single transistor and the MIM capacitor array, and their eight test cells. It also holds the gm/ID tables of both devices, the sizing of the CSA, and the CSA schematic with its bias network, checked at the 14 corners, two crossings and 30 mismatch samples for supply current, feedback resistance, start-up, saturation margins, the charge step, the loop gain and the noise. The parts still to come are listed in signoff/pending.
 
 ## Set-up
 
@@ -14,7 +14,8 @@ You need these tools on PATH.
 | Magic | draws layouts from lib/ and cells/, writes GDS and LEF |
 | xschem | netlists the schematics in xschem/ |
 | ngspice | simulates benches |
-| gnuplot with pngcairo | plots the gm/ID tables and the charge step (Debian package gnuplot-nox) |
+| gnuplot with pngcairo | plots the gm/ID tables, the charge step and the loop gain (Debian package gnuplot-nox) |
+| unshare | runs the transient noise check's ngspice in a process namespace of its own, which fixes the seed of trnoise (Debian package util-linux) |
 | netgen | layout against schematic, run by signoff |
 | openvaf | compiles the Verilog-A model, once it is written |
 | tclsh with tcllib | tcltest for the unit tests, json and csv for reports |
@@ -24,7 +25,7 @@ The kit must be under `$PDK_ROOT` (default /opt/pdk) as `$PDK` (default sky130A)
 You need two commands.
 
     make          # draws every layout, writes every netlist, LEF and gm/ID table into build/, sizes the CSA, checks its core and tabulates its margins
-    make check    # runs the unit tests, then signoff run signoff/csa.toml
+    make check    # runs the unit tests and the transient noise check, then signoff run signoff/csa.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. .ci/run installs what is missing, runs `make check`, prints signoff/pending and ends with the test runner's count.
 
@@ -137,7 +138,7 @@ sizing/gmid.tcl sweeps both thick-oxide devices at eight lengths and six corners
 
 ## CSA
 
-xschem/csa.sch is the CSA with its bias network, drawn from the library's symbols, and xschem/csa.sym its symbol with the ports vdd, vss, ibias, in and out. The schematic reads every size and unit count from design/csa_sizes.tcl through xschem/csa_values.tcl, and the netlist build stops with a message when that file is missing or garbled. benches/supply.sp prints the supply current and Mf's resistance, and benches/startup.sp ramps the supply. benches/step.sp steps the CSA at 1, 5, 10, 15, 20 and 25 fC and holds `out` in levels to read the feedback network's charge curve on the same instance, and its post script benches/step.tcl prints the gain, static error, settling time, nonlinearity and cf_eff_ff. signoff/csa.toml adds the corners ss_cold_3v0_low and ss_hot_low, the two crossings of design review finding S1, and plants the faults half_cf and short_input from tests/faults/. `make margins` runs checks/margins.tcl, which tabulates every device's saturation margin at the 14 corners in build/csa/margins.csv. doc/csa.md is the guide, with the figures.
+xschem/csa.sch is the CSA with its bias network, drawn from the library's symbols, and xschem/csa.sym its symbol with the ports vdd, vss, ibias, in and out. The schematic reads every size and unit count from design/csa_sizes.tcl through xschem/csa_values.tcl, and the netlist build stops with a message when that file is missing or garbled. benches/supply.sp prints the supply current and Mf's resistance, and benches/startup.sp ramps the supply. benches/step.sp steps the CSA at 1, 5, 10, 15, 20 and 25 fC and holds `out` in levels to read the feedback network's charge curve on the same instance, and its post script benches/step.tcl prints the gain, static error, settling time, nonlinearity and cf_eff_ff. checks/probe.tcl opens the loop at `out` with a Tian probe, holds Mf's DC path through a large inductor and prints the phase margin, the unity-gain frequency and the loop gain at 1 kHz. benches/noise.sp integrates the noise through an ideal CR-RC2 shaper of 1 us peaking and prints the ENC, and `make trnoise` runs checks/trnoise.tcl, which drives the same shaper with trnoise sources sized from .noise and compares the two RMS values at tt. signoff/csa.toml adds the corners ss_cold_3v0_low and ss_hot_low, the two crossings of design review finding S1, and plants the faults half_cf and short_input from tests/faults/. `make margins` runs checks/margins.tcl, which tabulates every device's saturation margin at the 14 corners in build/csa/margins.csv. doc/csa.md is the guide, with the figures.
 
 ## Tests
 
@@ -177,5 +178,7 @@ tests/rshunt.test runs build/netlist/csa.spice at tt with the kit's models and t
 tests/junctions.test checks the drain and source areas and perimeters that the primitives' schematics give the kit's devices, against strips of 0.29 um on each finger. ngspice evaluates those terms inside the kit's subcircuit, where W is the whole width, so the schematics write them over W/nf as the kit's own template does.
 
 tests/step.test runs the step post script on hand-made waveforms, staircases and leak tables from tests/cases/step: settling just inside and just outside the 0.1 % band on both sides, steps 0.49 % and 0.51 % too large and too small, nonlinearity with unequal deviations of opposite sign in both orders, a charge curve against its hand integral within 0.1 %, and missing and garbled inputs. tests/step_csa.test runs benches/step.sp unchanged on the CSA schematic at tt and compares cf_eff_ff with an AC-integrated charge curve within 0.3 % and with the kit's MIM terms within 3 %, the 1 fC gain with the 25 fC gain within 1 %, and settle_ns with ngspice's meas of the last band exit within 1 ns. doc/csa.md gives the figures.
+
+tests/probe.test holds the loop probe to a two-pole network of ideal elements whose phase margin, unity-gain frequency and loop gain at 1 kHz the test works out by hand, with Mf in the network and out of the loop, and to netlists without Mf, without Cf or garbled, which fail with a message. tests/loop_csa.test compares the unity-gain frequency at tt with the closed-loop bandwidth, and tests/step_csa.test the static error with 1/(1+T0). tests/noise.test runs benches/noise.sp on a stand-in with a known series noise, for the shaper's peak at 2 tau and 2/e^2 and the ENC of white and 1/f noise against closed-form integrals. tests/noise_csa.test compares the ENC at tt with a hand calculation and checks that no device gives negative noise. tests/trnoise.test covers the transient noise check's window, source sizing, fit and readers, and shows sources twice too large failing on a resistor network. doc/csa.md gives the figures.
 
 tests/margins.test covers checks/margins.tcl, its readers and the role of every device in the CSA netlist. tests/csa_bias.test compares the margins and Rf that sizing/size_csa.tcl predicts at tt from the gm/ID tables with the simulated ones, within 20 %. tests/csa_netlist.test builds the CSA netlist from a missing and from garbled sizes files and checks that the build stops with a message and leaves no netlist.

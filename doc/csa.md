@@ -55,7 +55,10 @@ The replica sets Mf's gate vfb. A copy of M1 of 5 fingers at 0.1 uA runs at a fi
 | `signoff sim signoff/csa.toml supply --schematic` | supply current and Rf at the 14 corners and on the 30 mismatch samples |
 | `signoff sim signoff/csa.toml startup --schematic` | the start-up bench at the 14 corners |
 | `signoff sim signoff/csa.toml step --schematic` | the charge step at the 14 corners, the two crossings of finding S1 and the 30 mismatch samples |
-| `make plots` | steps the schematic at tt through signoff and draws doc/csa/step_tt.png with benches/step_plot.tcl |
+| `signoff sim signoff/csa.toml loop --schematic` | the loop probe at the 16 corners and on the 30 mismatch samples |
+| `signoff sim signoff/csa.toml noise --schematic` | the noise bench at the 16 corners and on the 30 mismatch samples |
+| `make trnoise` | the transient noise check at tt, which `make check` runs |
+| `make plots` | steps and probes the schematic at tt through signoff and draws doc/csa/step_tt.png with benches/step_plot.tcl and doc/csa/loop_tt.png with benches/loop_plot.tcl |
 
 A missing or garbled sizes file stops the netlist build with a message that names the value, and tests/csa_netlist.test holds that.
 
@@ -145,6 +148,94 @@ Mf carries a DC current of 0.2 to 2.6 pA into `in` while `out` is held below it,
 
 The held curve at tt gives 25.11 fF at 1 V, and the second calculations below compare it with an AC-integrated curve.
 
+## Loop gain
+
+checks/probe.tcl is the loop bench, a command that signoff runs once for each corner and sample. It copies the netlist that signoff gives it and finds Cf and Mf in `csa` by their library cells, `mimarray` and `transistor_p`, or by the kit's MIM and PMOS devices in a flat netlist. It moves their terminals on `out` to new nodes. Cf's terminal goes to the probe node `feedback`, which becomes a port of the copy, and so does any plain capacitor between `in` and `out`. Mf's terminal goes to `out` through an ideal 1e15 H inductor, which keeps the operating point and takes Mf out of the AC loop (design review finding R7). A Tian probe, a voltage source from `out` to `feedback` and a current source into `feedback`, is run twice from 10 Hz to 10 GHz, and the loop gain is Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2).
+
+| Figure | Meaning |
+|---|---|
+| pm_deg | 180 degrees plus the phase of T where abs(T) crosses 1, the least margin where it crosses more than once |
+| ugf_mhz | the frequency of that crossing, interpolated in log frequency |
+| loop_gain_db | abs(T) at 1 kHz in dB |
+
+The probe stops with a message when it finds no Cf or no Mf on `out`, when ngspice fails or reports a singular matrix, when a data line is garbled or when abs(T) never crosses 1. It writes the Bode data to loop.data in its run folder, and benches/loop_plot.tcl draws it. tests/probe.test holds the probe to a two-pole network of ideal elements whose margin and crossing are worked out in the test, and holds each failure.
+
+| Corner | pm_deg | ugf_mhz | loop_gain_db |
+|---|---|---|---|
+| tt | 76.97 | 9.851 | 54.82 |
+| tt_cold | 76.73 | 10.907 | 56.33 |
+| tt_hot | 77.52 | 8.722 | 51.44 |
+| ss_cold | 74.80 | 12.642 | 58.54 |
+| ss_hot | 75.68 | 10.098 | 54.03 |
+| ff_cold | 78.58 | 9.266 | 53.96 |
+| ff_hot | 79.33 | 7.413 | 48.49 |
+| sf_cold | 76.52 | 10.865 | 56.91 |
+| sf_hot | 77.21 | 8.733 | 53.12 |
+| fs_cold | 76.95 | 10.952 | 55.61 |
+| fs_hot | 78.04 | 8.678 | 48.49 |
+| ss_cold_3v0 | 74.88 | 12.594 | 58.53 |
+| ff_hot_3v0 | 79.35 | 7.401 | 48.56 |
+| ff_hot_3v6 | 79.32 | 7.422 | 48.31 |
+| ss_cold_3v0_low | 77.99 | 9.463 | 55.48 |
+| ss_hot_low | 78.67 | 7.573 | 50.97 |
+
+The margin is 74.8 degrees at worst, at ss_cold, against the 60 degrees of the phase_margin row. The 30 mismatch samples give 76.86 to 77.11 degrees. The second pole lies near 100 MHz, ten times the crossing, where the phase passes -180 degrees.
+
+![Loop gain at tt](csa/loop_tt.png)
+
+The plot shows the loop gain at tt, made by `make plots`. Below about 10 kHz the loop gain is flat, because with Mf out of the loop `in` sees only capacitors. It is 3 dB down at 19 kHz, the output's resistance against the load and the feedback network.
+
+At 1 kHz M1's drain, the cascode node, still moves about 23 times as far as `in` and the other way, so M1's gate-drain capacitance loads `in` with about 340 fF besides Cf, against about 157 fF at 1 MHz (tests/step_csa.test prints both). The feedback factor at 1 kHz is therefore about half of the one that the charge step sees within its first microseconds, and loop_gain_db reads lower than the step's static error suggests. The second calculations below give the figures.
+
+## Noise
+
+benches/noise.sp runs .noise at the output of an ideal CR-RC2 shaper driven from `out`. The shaper is a differentiator and two integrators of 0.5 us each, built of voltage-controlled sources, 1 pF capacitors and noiseless 500 kohm resistors, so that only the CSA's noise counts. Its step response peaks 1 us after the step at 2/e^2 of it. The deck integrates the output noise from 10 Hz to 1 GHz, then shapes a 1 fC step in a transient of the same deck for the signal, and prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| noise_uv | the shaper's output noise, in uV rms |
+| shaper_peak_mv, shaper_peak_ns | the shaped 1 fC step's peak and its time after the charge |
+| enc_e | noise_uv over the 1 fC peak, in electrons |
+
+The kit's models give a fully conducting nfet_g5v0d10v5 negative thermal noise. The bench adds no such device, and tests/noise_csa.test checks that no device of the noise deck at tt gives negative or undefined noise. tests/noise.test runs the bench unchanged on a stand-in of ideal elements. The shaped step peaks at 10.8261 mV 1000.00 ns after the charge, against 10.8268 mV at 1000 ns by hand, and a series resistor's thermal and 1/f noise give the ENC of the closed-form integrals within 0.02 %.
+
+| Corner | enc_e | noise_uv | shaper_peak_mv |
+|---|---|---|---|
+| tt | 33.83 | 58.45 | 10.784 |
+| tt_cold | 32.62 | 56.32 | 10.777 |
+| tt_hot | 35.54 | 61.44 | 10.789 |
+| ss_cold | 33.44 | 48.07 | 8.971 |
+| ss_hot | 36.56 | 52.63 | 8.984 |
+| ff_cold | 31.95 | 66.95 | 13.079 |
+| ff_hot | 34.66 | 72.68 | 13.090 |
+| sf_cold | 32.76 | 56.57 | 10.778 |
+| sf_hot | 35.67 | 61.67 | 10.793 |
+| fs_cold | 32.47 | 56.06 | 10.776 |
+| fs_hot | 35.41 | 61.16 | 10.780 |
+| ss_cold_3v0 | 33.42 | 48.03 | 8.970 |
+| ff_hot_3v0 | 34.66 | 72.69 | 13.090 |
+| ff_hot_3v6 | 34.66 | 72.67 | 13.088 |
+| ss_cold_3v0_low | 31.57 | 66.12 | 13.071 |
+| ss_hot_low | 34.44 | 72.23 | 13.089 |
+
+The ENC is 36.56 e at worst, at ss_hot, against the 200 e of the enc row and the 150 e of the enc_low stretch row. The 30 mismatch samples give 33.77 to 33.93 e.
+
+M1 is not the main source. At tt the mirror reference gives 78 % of the output noise power, M4 13 % and M1 7 %, as tests/noise_csa.test reads from the .noise summary. The reference diode's white noise reaches M4's gate and is multiplied by the mirror's ratio of 100 units to 5, so at `out` it is about 20 times M4's own. The bench's reference current is an ideal source. The reference current of a chip adds its own noise through the same ratio, and a block that needs a lower ENC would filter the mirror's gate.
+
+### Transient noise
+
+`make trnoise` runs checks/trnoise.tcl, and `make check` runs it before the sign-off. The check moves the detector's ground side onto a series voltage source and runs .noise at tt on the schematic, with the noise bench's elements and the options of signoff/csa.toml, for the input-referred density. It fits a white and a 1/f part to that density from 1 kHz to 30 MHz, each point weighted by the shaped noise it carries, and sizes one white and one 1/f trnoise source from the fit. A transient of 1 ms with these sources in the same place and no charge then gives the RMS at the shaper's output after its first 20 us. The check prints both RMS values and their ratio, and fails outside 0.85 to 1.15.
+
+| Figure | Value |
+|---|---|
+| .noise at the shaper's output | 58.45 uV |
+| Fit | 5.974e-16 V^2/Hz white and 6.921e-10 V^2 over f |
+| Sources | trnoise(1.728e-4 10n 0 0) and trnoise(0 10n 1 4.663e-5) |
+| Transient RMS | 57.71 uV |
+| Ratio | 0.987 |
+
+ngspice-45 seeds trnoise from its process id and ignores `.option seed` and `setseed`. The check therefore runs the transient with `unshare --user --map-root-user --pid --fork`, as the first process of its own process namespace, whose id is always 1, so every run draws the same sequence. A 1 ms run reads the RMS to about 2.4 % at one sigma. The fit leaves a weighted residual of 23 %, because the mirror reference's noise is filtered at the mirror's gate and falls faster than 1/f between about 100 kHz and 1 MHz. Through the shaper the fit gives 0.973 of the .noise RMS. tests/trnoise.test holds the window just inside and just past both limits, the sizing of each source against the shaper's closed-form integrals, the fit of a synthetic density within 1 %, and a resistor network whose sources, sized twice too large, fail the comparison.
+
 ## Results on the schematic
 
 Made by `signoff run signoff/csa.toml` in the clean clone's `bash .ci/run`. The rows and their worst figures follow.
@@ -154,11 +245,16 @@ Made by `signoff run signoff/csa.toml` in the clean clone's `bash .ci/run`. The 
 | charge_gain | 32 to 48 mV/fC | 48.45 mV/fC, and 33.12 at the other end | ff_hot_3v0, ss_hot | missed at the seven low-capacitor corners |
 | settling | 150 ns | 137.6 ns | ss_cold_3v0_low | met |
 | static_error | 0.5 % | 0.184 % | ff_hot_3v6, 1 fC | met |
+| phase_margin | 60 degrees | 74.80 degrees | ss_cold | met |
+| enc | 200 e | 36.56 e | ss_hot | met |
 | charge_gain_mc | 32 to 48 mV/fC | 39.67 to 40.10 mV/fC | samples 19 and 1 | met |
 | settling_mc | 150 ns | 107.2 ns | sample 26 | met |
 | static_error_mc | 0.5 % | 0.110 % | sample 5, 25 fC | met |
+| phase_margin_mc | 60 degrees | 76.86 degrees | sample 16 | met |
+| enc_mc | 200 e | 33.93 e | sample 17 | met |
 | static_error_fine (stretch) | 0.1 % | 0.184 % | ff_hot_3v6 | missed at 32 of 48 values |
 | nonlinearity (stretch) | 1 % | 0.0125 % | ss_cold_3v0_low | met |
+| enc_low (stretch) | 150 e | 36.56 e | ss_hot | met |
 
 The gain over 48 mV/fC at the low-capacitor corners comes from the centring of Cf. The sizing centred it with 0.5 fF of `in` to `out` wiring that the schematic lacks. Cf is not re-centred on the schematic. It is re-centred on the extracted netlist once the layout exists, so charge_gain stays pending with its worst figure.
 
@@ -200,6 +296,23 @@ tests/step_csa.test runs benches/step.sp unchanged on the schematic at tt with t
 
 The AC curve leaves out the point at exactly 0 V, where the kit's model reads high, and takes the first level's capacitance down to zero. The held curve gives Q_fb(40 mV) = 1.00141 fC and the AC curve 1.00118 fC. The deck prints meas's reading as settle_meas_ns at every corner. Over the 16 corners it lies within 0.02 ns of settle_ns, and over the samples only sample 11 differs, for the reason given under the plot.
 
+The loop and noise figures have second calculations of their own. tests/step_csa.test runs the probe at tt for the static error. tests/loop_csa.test runs the probe and an AC run of the closed loop, where the supply bench's unit current drives `in`. tests/noise_csa.test runs benches/noise.sp unchanged at tt, reads the operating point and each device's share of the noise, and runs M1 alone at its bias for its 1/f noise. The figures below are from their runs in the same `bash .ci/run`.
+
+| Figure | Bench | Second calculation | Difference | Allowed |
+|---|---|---|---|---|
+| ugf_mhz against the closed-loop bandwidth | 9.851 MHz, so 15.339 MHz with the tutorial's ratio of 1.557 | 13.067 MHz, where abs(v(out)) times the frequency falls 3 dB below its value at 100 kHz | -14.8 % | 25 % |
+| ugf_mhz against a two-pole loop | 12.928 MHz, 9.851 MHz times 1.3123, the ratio of a two-pole loop with this pm_deg and loop_gain_db | 13.067 MHz | +1.1 % | 5 % |
+| static_error_pct against 1/(1+T0) | 0.099, 0.103 and 0.104 % at 1, 10 and 25 fC | 0.181 %, with T0 = 550.6 from loop_gain_db | a factor of 1.74 to 1.84 | a factor of 1.5, missed |
+| static_error_pct against 1/(1+T0) at the feedback factor of 1 MHz | 0.099 to 0.104 % | 0.090 %, with T0 = 1104.8, 550.6 scaled by the feedback factors at 1 MHz and 1 kHz | a factor of 1.09 to 1.15 | a factor of 1.5 |
+| enc_e against M1 alone | 33.83 e | 9.21 e, from M1's white noise with gamma 2/3 and its 1/f noise on 148.68 fF | +267 % | 25 %, missed |
+| enc_e against M1 and the load mirror | 33.83 e | 34.93 e, with the white noise of M4 and the mirror reference added at the input | -3.2 % | 25 % |
+
+The tutorial's table, IC Design Tutorial, section "How to estimate the closed loop bandwidth", gives a ratio of about 1.557 of the closed-loop bandwidth to the unity-gain frequency at a DC loop gain of 1000, for both of its columns, Q = 0.4 and Q = 1. A two-pole loop gives a ratio that depends on its Q. tests/loop_csa.test works it out as 1.5538 for Q = 0.7071, a margin of 65.5 degrees, and as 1.3123 for the probe's margin of 77 degrees. The table's ratio of 1.557 fits the Butterworth loop rather than either column, and the CSA's closed loop follows the two-pole ratio at its own margin.
+
+The static error misses the factor of 1.5 because the probe reads T0 at 1 kHz. There the cascode node moves 23 times as far as `in`, and `in` carries 340 fF besides Cf, against 157 fF at 1 MHz. The step's fit window of 1 to 3 us sees the smaller capacitance, so the step's static error is near the 0.090 % that the feedback factor of 1 MHz gives. The case stays in tests/step_csa.test as a listed miss, static-loop.
+
+The hand ENC takes the white density 4kT gamma/gm with gamma = 2/3 and gm from the operating point, M1's 1/f density K/f at 318 kHz, the shaper's centre, from a deck of M1 alone, and the input capacitance as the 100 fF detector, Cf from the kit's MIM terms and M1's cgg. Through the CR-RC2 shaper a white density S gives S/(32 tau) and K/f gives K/4, and the peak of a step Q/Cf is 2/e^2 of it. M1 alone gives 9.21 e, a listed miss, noise-hand-input, because the mirror reference and M4 give 91 % of the noise power. With the mirror's white noise referred to the input as 4kT gamma gm4 (1 + gm4/gm0)/gm1^2, the hand ENC is 34.93 e, within 3.2 % of the bench.
+
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, after which `make build/netlist/csa.spice` netlists the schematic again.
@@ -220,7 +333,7 @@ tests/rshunt.test runs the operating point at tt with and without rshunt. Out mi
 
 ## What is not done yet
 
-The loop and noise benches are not written yet, so the phase margin and noise rows are open in signoff/pending. The layout is not drawn yet, so every row is held against the schematic and stays pending for the layout. The corner crossing study is not written beyond the two S1 crossings.
+The layout is not drawn yet, so every row is held against the schematic and stays pending for the layout, the phase margin and noise rows among them. The corner crossing study is not written beyond the two S1 crossings. The gm-C shaper, the Verilog-A model and the datasheet are not written yet.
 
 ## Run time
 

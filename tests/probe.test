@@ -170,7 +170,7 @@ test ngspice-singular {a node without a DC path fails on the singular matrix} -b
     probe_fails ngspice-singular floating.spice "probe: ngspice reported *singular matrix*" header_no_shunt.spice
 } -result failed
 test ngspice-silent {an empty ngspice output fails} -body {
-    refused {probe::check_log [file join $cases empty.log]} "probe: ngspice printed nothing into *"
+    refused {probe::check_log [file join $cases empty.out]} "probe: ngspice printed nothing into *"
 } -result refused
 
 # Loops that feed back the wrong way

@@ -46,7 +46,7 @@ The plan of the CSA was read for failures before design work began, and a second
      - Through the loop probe, Mf's DC path makes the feedback factor 1 at DC, so the loop gain at very low frequency is far too high for the static-error comparison.
      - medium
      - The probe copy puts a very large inductor in series with Mf's moved terminal and reads the loop gain at 1 kHz.
-     - Built on the schematic. checks/probe.tcl puts a 1e15 H inductor in series with Mf's moved terminal and reads loop_gain_db at 1 kHz. In tests/probe.test a two-pole network of ideal elements with a 1 GOhm Mf reads 59.644 dB at 1 kHz, its hand value without Mf. At tt the probe gives T0 = 550.6, so 1/(1+T0) is 0.181 % against the step's 0.099 to 0.104 %, a factor of 1.74 to 1.84 and past the 1.5 allowed, a listed miss. At 1 kHz the cascode node moves 23 times as far as in, so M1's gate-drain capacitance loads in with 340 fF besides Cf, against 157 fF at 1 MHz, and the step's fit window sees the smaller. T0 scaled to the feedback factor of 1 MHz gives 0.090 %, within a factor of 1.15 of the step (doc/csa.md).
+     - Built on the schematic. checks/probe.tcl puts a 1e15 H inductor in series with Mf's moved terminal and reads loop_gain_db at 1 kHz. In tests/probe.test a two-pole network of ideal elements with a 1 GOhm Mf reads 59.644 dB at 1 kHz, its hand value without Mf. In `bash .ci/run` at commit 9f18de9 the probe gives T0 = 550.6 at tt, so 1/(1+T0) is 0.181 % against the step's 0.099 to 0.104 %, a factor of 1.74 to 1.84 and past the 1.5 allowed, a listed miss. At 1 kHz the cascode node moves 23 times as far as in, so M1's gate-drain capacitance loads in with 340 fF besides Cf, against 157 fF at 1 MHz, and the step's fit window sees the smaller. T0 scaled to the feedback factor of 1 MHz gives 0.090 %, within a factor of 1.15 of the step (doc/csa.md).
    * - S1
      - The worst output headroom, slow and cold at 3.0 V with low capacitors, is never run with a charge. The specification's ss_cold_3v0 has high capacitors, so its swing is smaller, and the planned corner study runs only the supply bench.
      - high

@@ -2,7 +2,7 @@
 
 The charge-sensitive amplifier is a PMOS common-source input M1 with its cascode M2, loaded by an NMOS cascode M3 on the mirror output M4, with the MIM array Cf and the subthreshold PMOS Mf from `in` to `out`. A positive charge into `in` moves `out` down by Q/Cf. xschem/csa.sch draws it from the library's symbols alone, and every size and unit count comes from design/csa_sizes.tcl, which sizing/size_csa.tcl writes (see the sizing guide). The only ideal elements are in the benches.
 
-The figures on this page come from `bash .ci/run` on a clean clone of commit 2ee6c6a, limited to two cores, unless a table names another run. The commands that made them are named with each table. The layout is not drawn yet, so every figure is of the schematic.
+The figures on this page come from `bash .ci/run` on clean clones limited to two cores, the charge step's from commit 2ee6c6a and the loop, noise and run-time figures from commit 9f18de9, unless a table names another run. The run at 9f18de9 gave the same step figures. The commands that made them are named with each table. The layout is not drawn yet, so every figure is of the schematic.
 
 ## Ports
 
@@ -158,7 +158,7 @@ checks/probe.tcl is the loop bench, a command that signoff runs once for each co
 | ugf_mhz | the frequency of that crossing, interpolated in log frequency |
 | loop_gain_db | abs(T) at 1 kHz in dB |
 
-The probe stops with a message when it finds no Cf or no Mf on `out`, when ngspice fails or reports a singular matrix, when a data line is garbled or when abs(T) never crosses 1. It writes the Bode data to loop.data in its run folder, and benches/loop_plot.tcl draws it. tests/probe.test holds the probe to a two-pole network of ideal elements whose margin and crossing are worked out in the test, and holds each failure.
+The probe stops with a message when it finds no Cf or no Mf on `out`, when ngspice fails or reports a singular matrix, when a data line is garbled or when abs(T) never crosses 1. It writes the Bode data to loop.data in its run folder, and benches/loop_plot.tcl draws it. tests/probe.test holds the probe to a two-pole network of ideal elements whose margin and crossing are worked out in the test, and holds each failure. The sign-off in the `bash .ci/run` at commit 9f18de9 gives these figures.
 
 | Corner | pm_deg | ugf_mhz | loop_gain_db |
 |---|---|---|---|
@@ -197,7 +197,7 @@ benches/noise.sp runs .noise at the output of an ideal CR-RC2 shaper driven from
 | shaper_peak_mv, shaper_peak_ns | the shaped 1 fC step's peak and its time after the charge |
 | enc_e | noise_uv over the 1 fC peak, in electrons |
 
-The kit's models give a fully conducting nfet_g5v0d10v5 negative thermal noise. The bench adds no such device, and tests/noise_csa.test checks that no device of the noise deck at tt gives negative or undefined noise. tests/noise.test runs the bench unchanged on a stand-in of ideal elements. The shaped step peaks at 10.8261 mV 1000.00 ns after the charge, against 10.8268 mV at 1000 ns by hand, and a series resistor's thermal and 1/f noise give the ENC of the closed-form integrals within 0.02 %.
+The kit's models give a fully conducting nfet_g5v0d10v5 negative thermal noise. The bench adds no such device, and tests/noise_csa.test checks that no device of the noise deck at tt gives negative or undefined noise. tests/noise.test runs the bench unchanged on a stand-in of ideal elements. The shaped step peaks at 10.8261 mV 1000.00 ns after the charge, against 10.8268 mV at 1000 ns by hand, and a series resistor's thermal and 1/f noise give the ENC of the closed-form integrals within 0.02 %. The sign-off in the `bash .ci/run` at commit 9f18de9 gives these figures.
 
 | Corner | enc_e | noise_uv | shaper_peak_mv |
 |---|---|---|---|
@@ -224,7 +224,7 @@ M1 is not the main source. At tt the mirror reference gives 78 % of the output n
 
 ### Transient noise
 
-`make trnoise` runs checks/trnoise.tcl, and `make check` runs it before the sign-off. The check moves the detector's ground side onto a series voltage source and runs .noise at tt on the schematic, with the noise bench's elements and the options of signoff/csa.toml, for the input-referred density. It fits a white and a 1/f part to that density from 1 kHz to 30 MHz, each point weighted by the shaped noise it carries, and sizes one white and one 1/f trnoise source from the fit. A transient of 1 ms with these sources in the same place and no charge then gives the RMS at the shaper's output after its first 20 us. The check prints both RMS values and their ratio, and fails outside 0.85 to 1.15.
+`make trnoise` runs checks/trnoise.tcl, and `make check` runs it before the sign-off. The check moves the detector's ground side onto a series voltage source and runs .noise at tt on the schematic, with the noise bench's elements and the options of signoff/csa.toml, for the input-referred density. It fits a white and a 1/f part to that density from 1 kHz to 30 MHz, each point weighted by the shaped noise it carries, and sizes one white and one 1/f trnoise source from the fit. A transient of 1 ms with these sources in the same place and no charge then gives the RMS at the shaper's output after its first 20 us. The check prints both RMS values and their ratio, and fails outside 0.85 to 1.15. Its run in the `bash .ci/run` at commit 9f18de9 gave these figures.
 
 | Figure | Value |
 |---|---|
@@ -296,7 +296,7 @@ tests/step_csa.test runs benches/step.sp unchanged on the schematic at tt with t
 
 The AC curve leaves out the point at exactly 0 V, where the kit's model reads high, and takes the first level's capacitance down to zero. The held curve gives Q_fb(40 mV) = 1.00141 fC and the AC curve 1.00118 fC. The deck prints meas's reading as settle_meas_ns at every corner. Over the 16 corners it lies within 0.02 ns of settle_ns, and over the samples only sample 11 differs, for the reason given under the plot.
 
-The loop and noise figures have second calculations of their own. tests/step_csa.test runs the probe at tt for the static error. tests/loop_csa.test runs the probe and an AC run of the closed loop, where the supply bench's unit current drives `in`. tests/noise_csa.test runs benches/noise.sp unchanged at tt, reads the operating point and each device's share of the noise, and runs M1 alone at its bias for its 1/f noise. The figures below are from their runs in the same `bash .ci/run`.
+The loop and noise figures have second calculations of their own. tests/step_csa.test runs the probe at tt for the static error. tests/loop_csa.test runs the probe and an AC run of the closed loop, where the supply bench's unit current drives `in`. tests/noise_csa.test runs benches/noise.sp unchanged at tt, reads the operating point and each device's share of the noise, and runs M1 alone at its bias for its 1/f noise. The figures below are from their runs in the `bash .ci/run` at commit 9f18de9.
 
 | Figure | Bench | Second calculation | Difference | Allowed |
 |---|---|---|---|---|
@@ -337,6 +337,6 @@ The layout is not drawn yet, so every row is held against the schematic and stay
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit 2ee6c6a, with an empty HOME and limited to two cores with taskset, took 4 min 38 s and ended with SIGNOFF OPEN and 603 passed, 10 failed (10 listed misses). The spec check took 98 s and the faults 118 s of it.
+`bash .ci/run` on a clean clone of commit 9f18de9, with an empty HOME and limited to two cores with taskset, took 7 min 5 s and ended with SIGNOFF OPEN and 695 passed, 12 failed (12 listed misses). The spec check took 119 s and the faults 114 s of it. The transient noise check took about a minute, 56.4 s of it in its 1 ms transient.
 
 One step run takes 3.6 s on the schematic at tt in tests/step_csa.test. A scratch copy of the schematic netlist with every finger as its own device, 321 devices in all and without wiring, was written outside the repository to time the bench as the extracted netlist will run it (design review L3). At ss_cold_3v0 on one core it took 45.4 s against 3.4 s for the schematic. In a run of that copy at a reltol of 1e-4 with ngspice's timer between analyses, the 25 fC transient took 43 % of the analysis time, the five other transients 48 %, the staircase 7 % and the DC sweeps 2 %.

@@ -10,7 +10,7 @@ BUILD := build
 export GROVE_BUILD := $(BUILD)
 
 CSA_SIZES ?= design/csa_sizes.tcl
-CELLS := tc_ring_p tc_ring_n tc_mirror_n tc_mirror_p tc_diffpair tc_cascode tc_transistor tc_mimarray
+CELLS := tc_ring_p tc_ring_n tc_mirror_n tc_mirror_p tc_diffpair tc_cascode tc_transistor tc_mimarray tc_well tc_gatecap
 LIBRARY := $(wildcard lib/*.tcl)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)

@@ -3,8 +3,8 @@
 source [file join [file dirname [info script]] .. lib transistor.tcl]
 source [file join [file dirname [info script]] .. lib guardring.tcl]
 
-# Draw the transistor
-set device [grove::transistor p 0.42 4 1 1]
+# Draw the transistor with its gate bus between source and drain, as Mf takes it
+set device [grove::transistor p 0.42 4 1 1 {s g d}]
 set outline [grove::outline $device]
 
 # Ring the transistor in its well, then ring the well

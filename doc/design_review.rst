@@ -106,7 +106,7 @@ The feasibility run changed the current budget, the mirror's interface, the repl
 Review of the drawn schematic and the layout step
 -------------------------------------------------
 
-The charge step of the drawn schematic and the CSA's cells drawn with the library gave seven more cases. D1 and D2 are built. The layout cases wait for the CSA layout.
+The charge step of the drawn schematic and the CSA's cells drawn with the library gave seven more cases. D1 and D2 are built. The primitive options that the layout cases need are built, and the cases themselves wait for the CSA layout.
 
 .. list-table::
    :header-rows: 1
@@ -131,12 +131,12 @@ The charge step of the drawn schematic and the CSA's cells drawn with the librar
      - The in to out coupling of the drawn cells is about 2.1 fF, not the 0.5 fF that Cf was centred on.
      - high
      - The wiring term is measured on the extracted netlist and Cf is re-centred there.
-     - Not built yet. On the schematic the gain reads up to 48.45 mV/fC at the low-capacitor corners (pending rows csa:spec:charge_gain and csa-design:layout).
+     - Partly built. The transistor takes a bus order, and Mf drawn as {s g d} couples s to d by 0.044 fF against 1.334 fF in the default order (tests/buses_magic.test). The wiring term and the centring wait for the layout. On the schematic the gain reads up to 48.45 mV/fC at the low-capacitor corners (pending rows csa:spec:charge_gain and csa-design:layout).
    * - L2
      - The drawn cells load out, in and M4's drain enough to use up the settling margin.
      - high
      - Bus orders keep the named nodes apart, and the extracted capacitances go into the sizing's settling budget.
-     - Not built yet (pending row csa-design:layout). The schematic settles in 137.6 ns at the worst crossing.
+     - Partly built. The transistor and the mirror take a bus order. tests/buses_magic.test extracts M3 as {d g s} with 0.935 fF from d to s against 4.067 fF, and the load mirror as {ref out2 out3 out1} with 29.107 fF from ref to out1 against 116.274 fF. The settling budget waits for the layout (pending row csa-design:layout). The schematic settles in 137.6 ns at the worst crossing.
    * - L3
      - Re-simulating the per-finger extracted netlist overruns the sign-off budget.
      - high
@@ -146,9 +146,9 @@ The charge step of the drawn schematic and the CSA's cells drawn with the librar
      - No primitive ties a well to a net other than vdd.
      - medium
      - The ring or the transistor primitive takes the net of its well tie.
-     - Not built yet (pending row csa-design:layout).
+     - Built as a primitive. grove::guardring takes the net of an n-tap ring, and a p-tap ring refuses any net but vss. tc_well holds a PMOS with its body on vdd and one with its body on its own source sb, in wells 2.0 um apart inside one p-tap ring, and passes signoff's drc, lvs, pex, lef and rebuilt. tests/well_magic.test finds two wells one grid step inside 2.0 um failing nwell.8. The level shift and the follower take such wells when the layout is drawn (doc/csa.md).
    * - L5
      - The bare cells already exceed the 0.02 mm2 stretch area.
      - low
      - A gate-capacitor row for the bypass capacitors, and the area printed by signoff.
-     - Not built yet (pending row csa-design:layout).
+     - Partly built. grove::gatecap draws a gate-capacitor row with its source, drain and body on one rail, and tc_gatecap passes signoff's drc, lvs, pex, lef and rebuilt. tests/gatecap_magic.test draws the three bypass capacitors in 2 rows each in 4645.5 um2, against 5975.4 um2 as transistors, 1329.9 um2 less. The area of the CSA waits for its layout (pending row csa-design:layout).

@@ -13,9 +13,11 @@ proc grove::ring_gap {} {
     return [expr {2 * [grove::rule contact]}]
 }
 
-# Check the ring parameters
+# Check the ring parameters and return the ring's net
+# Leave the net out for the default, vss for p and vdd for n. Only an n ring can stand on another net,
+# because every p-tap ring ties the one common substrate.
 
-proc grove::guardring_check {type W L fingers mult} {
+proc grove::guardring_check {type W L fingers mult args} {
     if {$type ni {p n}} {
         error "type: '$type' is neither p nor n"
     }
@@ -27,6 +29,45 @@ proc grove::guardring_check {type W L fingers mult} {
     }
     grove::count fingers $fingers
     grove::count mult $mult
+    if {[llength $args] > 1} {
+        error "net: give one net, not '$args'"
+    }
+    set net [expr {[llength $args] ? [lindex $args 0] : [grove::ring_default_net $type]}]
+    grove::net_name net $net
+    if {$type eq "p" && $net ne "vss"} {
+        error "net: a p-tap ring ties the common substrate, so it stands on vss, not '$net'"
+    }
+    return $net
+}
+
+# Default net of a ring type
+
+proc grove::ring_default_net {type} {
+    return [expr {$type eq "p" ? "vss" : "vdd"}]
+}
+
+# Check a net name
+# Allow only letters, digits and underscores, because the name also goes into a cell name and a SPICE netlist.
+
+proc grove::net_name {name value} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+        error "$name: '$value' is not a net name, give letters, digits and underscores beginning with a letter"
+    }
+    return $value
+}
+
+# Split a ring type into type and net
+# Take p, n or a pair such as {n sb}.
+
+proc grove::ring_type {type} {
+    if {[catch {llength $type} count] || $count < 1 || $count > 2} {
+        error "type: '$type' is neither p, n nor a pair of type and net such as {n sb}"
+    }
+    lassign $type kind net
+    if {$count == 1} {
+        set net [grove::ring_default_net $kind]
+    }
+    return [list $kind $net]
 }
 
 # Outer size of a ring around an opening, in grid units
@@ -46,11 +87,23 @@ proc grove::ring_sides {layer x1 y1 x2 y2 band} {
     grove::paint $layer [expr {$x2 - $band}] $y1 $x2 $y2
 }
 
+# Name a ring after its parameters
+# Add the net only where it is not the default, so that the names of existing rings stay.
+
+proc grove::guardring_name {type W L fingers mult args} {
+    set net [grove::guardring_check $type $W $L $fingers $mult {*}$args]
+    set prefix ring_$type
+    if {$net ne [grove::ring_default_net $type]} {
+        append prefix _$net
+    }
+    return [grove::cell_name $prefix W$W L$L F$fingers M$mult]
+}
+
 # Draw the guard ring
 
-proc grove::guardring {type W L fingers mult} {
-    grove::guardring_check $type $W $L $fingers $mult
-    set name [grove::cell_name ring_$type W$W L$L F$fingers M$mult]
+proc grove::guardring {type W L fingers mult args} {
+    set net [grove::guardring_check $type $W $L $fingers $mult {*}$args]
+    set name [grove::guardring_name $type $W $L $fingers $mult $net]
     if {[grove::exists $name]} {
         return $name
     }
@@ -118,20 +171,21 @@ proc grove::guardring {type W L fingers mult} {
     }
 
     # Label the ring on its left side
-    set net [expr {$type eq "p" ? "vss" : "vdd"}]
     grove::pin $net metal1 -$outer 0 [expr {-$outer + $band}] [expr {min($length, $band)}]
     return $name
 }
 
 # Enclose a box in a ring, in grid units
+# Give the type as p, n or a pair of type and net such as {n sb}.
 
 proc grove::ring_around {type box fingers mult clearance} {
+    lassign [grove::ring_type $type] kind net
     lassign $box x1 y1 x2 y2
     set grid $grove::grid
     set width [expr {($x2 - $x1 + 2 * $clearance) * $grid}]
     set length [expr {($y2 - $y1 + 2 * $clearance) * $grid}]
     set current [::magic::cellname list self]
-    set ring [grove::guardring $type [format %.3f $width] [format %.3f $length] $fingers $mult]
+    set ring [grove::guardring $kind [format %.3f $width] [format %.3f $length] $fingers $mult $net]
     ::magic::load $current
     grove::place $ring [expr {$x1 - $clearance}] [expr {$y1 - $clearance}]
     set outer [grove::guardring_width $fingers $mult]
@@ -140,9 +194,15 @@ proc grove::ring_around {type box fingers mult clearance} {
 }
 
 # Place a primitive in a new cell inside its rings
-# Give the ring types from the inside out, n then p for a PMOS in its well.
+# Give the ring types from the inside out, n then p for a PMOS in its well, and a well ring on its own
+# net as a pair, {{n sb} p}.
 
 proc grove::ringed_cell {name primitive types} {
+    # Refuse a cell without a substrate ring outside
+    # The vss label goes on the outer ring, which would short another net to vss.
+    if {[lindex $types end] ne "p"} {
+        error "types: the outer ring of '$types' must be p, the substrate tie that carries the vss label"
+    }
     grove::new_cell $name
     grove::place $primitive 0 0
     set box [grove::outline_box $primitive]
@@ -153,21 +213,48 @@ proc grove::ringed_cell {name primitive types} {
         lappend boxes $box
         set gap [grove::rule well_ring_gap]
     }
-
-    # Label the substrate tie on the outer ring
-    lassign $box left bottom
-    set band [grove::ring_band 1]
-    grove::pin vss metal1 $left $bottom [expr {$left + $band}] [expr {$bottom + $band}]
+    grove::substrate_pin $box
     return $boxes
 }
 
-# Join a primitive's rail to the ring around it
+# Label the substrate tie on an outer ring
 
-proc grove::tie_rail {name clearance} {
+proc grove::substrate_pin {box} {
+    lassign $box left bottom
+    set band [grove::ring_band 1]
+    grove::pin vss metal1 $left $bottom [expr {$left + $band}] [expr {$bottom + $band}]
+}
+
+# Space between the outer edges of two well rings whose wells stand at the HV well spacing, in grid units
+
+proc grove::well_ring_space {} {
+    return [expr {[grove::rule well_space] + 2 * [grove::rule well_surround]}]
+}
+
+# Join a primitive's rail to the ring around it
+# Give the primitive's offset in grid units where it is not placed at the origin.
+
+proc grove::tie_rail {name clearance {x 0}} {
     set outline [grove::outline $name]
-    lassign [dict get $outline rail] bottom top
-    set left [dict get $outline left]
-    set right [dict get $outline right]
+    grove::tie_span $outline [dict get $outline rail] $clearance $x
+}
+
+# Join one of a primitive's buses to the ring around it
+
+proc grove::tie_bus {name bus clearance {x 0}} {
+    set outline [grove::outline $name]
+    if {![dict exists $outline buses $bus]} {
+        error "bus: '$bus' is not a bus of $name, give one of [join [dict keys [dict get $outline buses]] {, }]"
+    }
+    grove::tie_span $outline [dict get $outline buses $bus] $clearance $x
+}
+
+# Carry a met1 line across the clearance on both sides
+
+proc grove::tie_span {outline span clearance x} {
+    lassign $span bottom top
+    set left [expr {[dict get $outline left] + $x}]
+    set right [expr {[dict get $outline right] + $x}]
     grove::paint metal1 [expr {$left - $clearance}] $bottom $left $top
     grove::paint metal1 $right $bottom [expr {$right + $clearance}] $top
 }

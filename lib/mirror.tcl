@@ -1,6 +1,8 @@
 # Common-centroid current mirror
 
 source [file join [file dirname [info script]] tech.tcl]
+source [file join [file dirname [info script]] buses.tcl]
+source [file join [file dirname [info script]] rows.tcl]
 
 # Spread devices evenly over a run of slots, the larger first on a tie
 
@@ -139,13 +141,29 @@ proc grove::mirror_order {counts {rows 1} {halves 1}} {
 
 # Check the mirror parameters
 
-proc grove::mirror_check {polarity W L fingers units {rows 1}} {
+proc grove::mirror_check {polarity W L fingers units {rows 1} {buses {}}} {
     set device [grove::check_device $polarity $W $L $fingers]
     if {[catch {llength $units} length] || $length < 2} {
         error "units: give the reference's unit count and one for each output, not '$units'"
     }
     grove::mirror_order $units $rows [grove::mirror_halves $fingers]
+    if {$buses ne ""} {
+        grove::bus_order $buses [grove::mirror_devices $units]
+    }
     return $device
+}
+
+# Name the mirror's devices, the reference first
+
+proc grove::mirror_devices {units} {
+    if {[llength $units] == 2} {
+        return {ref out}
+    }
+    set devices {ref}
+    for {set index 1} {$index < [llength $units]} {incr index} {
+        lappend devices out$index
+    }
+    return $devices
 }
 
 # Allow half units where each half begins and ends on the source
@@ -179,21 +197,15 @@ proc grove::single_units {slots fingers L gates drains rail first size} {
 # A tap under every rail ties the body to the source rail, so that no row is out of a tap's reach
 # for the latch-up rules however many rows there are.
 
-proc grove::mirror {polarity W L fingers units {rows 1}} {
-    grove::mirror_check $polarity $W $L $fingers $units $rows
-    set name [grove::cell_name mirror_$polarity W$W L$L F$fingers U[join $units x] R$rows]
+proc grove::mirror {polarity W L fingers units {rows 1} {buses {}}} {
+    grove::mirror_check $polarity $W $L $fingers $units $rows $buses
+    set devices [grove::mirror_devices $units]
+    if {$buses eq ""} {
+        set buses $devices
+    }
+    set name [grove::cell_name mirror_$polarity W$W L$L F$fingers U[join $units x] R$rows {*}[grove::bus_suffix $buses $devices]]
     if {[grove::exists $name]} {
         return $name
-    }
-
-    # Name the devices
-    set devices {ref}
-    if {[llength $units] == 2} {
-        lappend devices out
-    } else {
-        for {set index 1} {$index < [llength $units]} {incr index} {
-            lappend devices out$index
-        }
     }
     set rail [expr {$polarity eq "n" ? "vss" : "vdd"}]
     set gates [dict create d $rail]
@@ -211,8 +223,7 @@ proc grove::mirror {polarity W L fingers units {rows 1}} {
     set per_slot [expr {$fingers / [dict get $plan split]}]
 
     # Draw the rows
-    set levels [grove::row_levels $W $devices]
-    set gap [expr {[grove::rule metal_pitch] - [grove::rule metal_width]}]
+    set levels [grove::row_levels $W $buses]
     set facing [expr {$polarity eq "n" ? 1 : -1}]
     set base 0
     set outlines {}
@@ -229,15 +240,9 @@ proc grove::mirror {polarity W L fingers units {rows 1}} {
             set segments [list [grove::unit_row $slots $per_slot $L $gates $drains $rail]]
         }
         set placement [dict create base $base turned [expr {$row % 2}] labels [expr {$row == 0}] taps 1]
-        lappend outlines [grove::fet_row $polarity $W $segments $devices $rail $placement]
+        lappend outlines [grove::fet_row $polarity $W $segments $buses $rail $placement]
 
-        # Lift the next row onto this row's rail, or clear of its buses
-        if {$facing > 0} {
-            set base [expr {$base + 2 * [dict get $levels top] + $gap}]
-        } else {
-            set base [expr {$base - [dict get $levels rail_bottom] - [dict get $levels rail_top]}]
-        }
-        set facing [expr {-$facing}]
+        lassign [grove::next_row $base $facing $levels] base facing
     }
     set outline [lindex $outlines 0]
     if {$rows == 1} {
@@ -248,40 +253,11 @@ proc grove::mirror {polarity W L fingers units {rows 1}} {
     # Join each net across the rows on a met2 riser
     set pitch [grove::rule metal_pitch]
     set right [dict get $outline right]
-    set nets [concat $rail $devices]
-    set risers {}
-    foreach net $nets index [lsearch -all $nets *] {
-        set x [expr {$right + $index * $pitch + $pitch / 2}]
-        set low {}
-        set high {}
-        foreach row_outline $outlines {
-            if {$net eq $rail} {
-                lassign [dict get $row_outline rail] y1 y2
-            } else {
-                lassign [dict get $row_outline buses $net] y1 y2
-            }
-            grove::paint metal1 $right $y1 [expr {$right + [llength $nets] * $pitch}] $y2
-            set y [expr {($y1 + $y2) / 2}]
-            grove::via1 $x $y
-            set low [expr {$low eq "" ? $y : min($low, $y)}]
-            set high [expr {$high eq "" ? $y : max($high, $y)}]
-        }
-        set half [expr {[grove::rule via] / 2}]
-        grove::paint metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
-        dict set risers $net [list $x $low $high]
-    }
+    set nets [concat $rail $buses]
+    set risers [grove::row_risers $outlines $nets $rail $right]
 
     # Put every PMOS row in one well
-    set bottom [dict get $outline bottom]
-    set top [dict get $outline top]
-    lassign [dict get $outline diff] x1 y1 x2 y2
-    foreach row_outline $outlines {
-        set bottom [expr {min($bottom, [dict get $row_outline bottom])}]
-        set top [expr {max($top, [dict get $row_outline top])}]
-        lassign [dict get $row_outline diff] dx1 dy1 dx2 dy2
-        set y1 [expr {min($y1, $dy1)}]
-        set y2 [expr {max($y2, $dy2)}]
-    }
+    lassign [grove::rows_extent $outlines] bottom top x1 y1 x2 y2
     if {$polarity eq "p"} {
         set well [grove::rule well_surround]
         grove::paint nwell [expr {$x1 - $well}] [expr {$y1 - $well}] [expr {$x2 + $well}] [expr {$y2 + $well}]

@@ -13,7 +13,8 @@ namespace eval grove {
     }
 
     # Drawing rules, um. The well ring gap clears diff/tap.20, which keeps an n-tap in its well
-    # 0.76 um from a p-tap, and the strips leave 0.06 um between contact and gate.
+    # 0.76 um from a p-tap, the strips leave 0.06 um between contact and gate, and the well space
+    # is nwell.8, the spacing of two thick-oxide wells.
     variable rule {
         strip           0.29
         contact         0.17
@@ -32,6 +33,7 @@ namespace eval grove {
         well_surround   0.33
         ring_clearance  0.50
         well_ring_gap   0.80
+        well_space      2.00
         diff_break      0.30
     }
 }

@@ -1,12 +1,14 @@
 # Single transistor with free terminals
 
 source [file join [file dirname [info script]] tech.tcl]
+source [file join [file dirname [info script]] buses.tcl]
 
 # Check the transistor parameters
 
-proc grove::transistor_check {polarity W L fingers mult} {
+proc grove::transistor_check {polarity W L fingers mult {buses {g s d}}} {
     set device [grove::check_device $polarity $W $L $fingers]
     grove::count mult $mult
+    grove::bus_order $buses {g s d}
     return $device
 }
 
@@ -21,15 +23,16 @@ proc grove::transistor_row {fingers mult L} {
 }
 
 # Draw the transistor
+# Give the buses from the devices up, so that two nets that must not couple are kept apart.
 
-proc grove::transistor {polarity W L fingers mult} {
-    grove::transistor_check $polarity $W $L $fingers $mult
-    set name [grove::cell_name transistor_$polarity W$W L$L F$fingers M$mult]
+proc grove::transistor {polarity W L fingers mult {buses {g s d}}} {
+    grove::transistor_check $polarity $W $L $fingers $mult $buses
+    set name [grove::cell_name transistor_$polarity W$W L$L F$fingers M$mult {*}[grove::bus_suffix $buses {g s d}]]
     if {[grove::exists $name]} {
         return $name
     }
     set segments [grove::transistor_row $fingers $mult $L]
     grove::new_cell $name
-    grove::remember $name [grove::fet_row $polarity $W $segments {g s d} b]
+    grove::remember $name [grove::fet_row $polarity $W $segments $buses b]
     return $name
 }

@@ -1,0 +1,60 @@
+# Bus orders of the transistor and the mirror
+
+source [file join [file dirname [info script]] setup.tcl]
+puts "buses: checking bus orders"
+
+# Orders of the transistor
+test order-default {the transistor's default order is g s d} -body {
+    grove::bus_order {g s d} {g s d}
+} -result {g s d}
+test order-apart {an order with the gate between source and drain is taken} -body {
+    grove::bus_order {s g d} {g s d}
+} -result {s g d}
+test order-unknown {an unknown bus name is refused} -body {
+    refused {grove::bus_order {s g x} {g s d}} "buses: 'x' is not a bus of this primitive, give an order of g, s, d"
+} -result refused
+test order-twice {a bus named twice is refused} -body {
+    refused {grove::bus_order {s g s d} {g s d}} "buses: 's g s d' names a bus twice"
+} -result refused
+test order-missing {an order that leaves a bus out is refused} -body {
+    refused {grove::bus_order {s g} {g s d}} "buses: 's g' leaves out d"
+} -result refused
+test order-garbled {an order that is not a list is refused} -body {
+    refused {grove::bus_order "s \{g d" {g s d}} "buses: * is not a list of bus names*"
+} -result refused
+test order-empty {an empty order is refused} -body {
+    refused {grove::bus_order {} {g s d}} "buses: '' is not a list of bus names*"
+} -result refused
+test transistor-order {the transistor's check refuses an unknown bus} -body {
+    refused {grove::transistor_check p 0.42 4 1 1 {s g b}} "buses: 'b' is not a bus of this primitive*"
+} -result refused
+
+# Orders of the mirror
+test mirror-devices-one {a mirror of one output has the buses ref and out} -body {
+    grove::mirror_devices {5 100}
+} -result {ref out}
+test mirror-devices-three {a mirror of three outputs has the buses ref and out1 to out3} -body {
+    grove::mirror_devices {5 100 2 1}
+} -result {ref out1 out2 out3}
+test mirror-order-load {the load mirror's order is taken} -body {
+    grove::mirror_check n 4 8 1 {5 100 2 1} 3 {ref out2 out3 out1}
+} -result nfet_g5v0d10v5
+test mirror-order-past {an output past the last one is refused} -body {
+    refused {grove::mirror_check n 4 8 1 {5 100 2} 3 {ref out2 out3 out1}} "buses: 'out3' is not a bus of this primitive, give an order of ref, out1, out2"
+} -result refused
+test mirror-order-single {out1 is refused for a mirror of one output} -body {
+    refused {grove::mirror_check n 4 8 1 {5 100} 1 {out1 ref}} "buses: 'out1' is not a bus of this primitive, give an order of ref, out"
+} -result refused
+test mirror-order-short {a mirror order that leaves an output out is refused} -body {
+    refused {grove::mirror_check n 4 8 1 {5 100 2 1} 3 {ref out2 out1}} "buses: 'ref out2 out1' leaves out out3"
+} -result refused
+
+# Names of drawn cells
+test suffix-default {the default order adds nothing to a cell name} -body {
+    grove::bus_suffix {g s d} {g s d}
+} -result {}
+test suffix-other {another order adds its buses to a cell name} -body {
+    grove::bus_suffix {s g d} {g s d}
+} -result Bsxgxd
+
+cleanupTests

@@ -2,7 +2,7 @@
 
 grove-cells is a library of layout primitives for the SKY130 thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1 at a 3.3 V supply. A charge-sensitive amplifier (CSA) built only from these primitives proves the library. Magic Tcl generators draw every layout from source, xschem netlists every schematic, and the `signoff` command judges the result against the specification in signoff/csa.limits.toml.
 
-This release holds six primitives, the guard ring, the current mirror, the differential pair, the cascode pair, the single transistor and the MIM capacitor array, and their eight test cells. It also holds the gm/ID tables of both devices, the sizing of the CSA, and the CSA schematic with its bias network, checked at the 14 corners, two crossings and 30 mismatch samples for supply current, feedback resistance, start-up, saturation margins, the charge step, the loop gain and the noise. The parts still to come are listed in signoff/pending.
+This release holds seven primitives, the guard ring, the current mirror, the differential pair, the cascode pair, the single transistor, the gate capacitor and the MIM capacitor array, and their ten test cells. It also holds the gm/ID tables of both devices, the sizing of the CSA, and the CSA schematic with its bias network, checked at the 14 corners, two crossings and 30 mismatch samples for supply current, feedback resistance, start-up, saturation margins, the charge step, the loop gain and the noise. The parts still to come are listed in signoff/pending.
 
 ## Set-up
 
@@ -35,11 +35,12 @@ Each generator is a Tcl proc that draws a new Magic cell named after its paramet
 
 | Primitive | Call | Result |
 |---|---|---|
-| Guard ring | `grove::guardring type W L fingers mult` | a closed tap loop around a W by L opening, fingers contact rows across, mult concentric rings joined on met1; type p ties to vss, type n ties to vdd and fills its n-well |
-| Current mirror | `grove::mirror polarity W L fingers units ?rows?` | a reference and its outputs, units giving the reference's unit count first and then each output's, common-centroid over rows rows (1 unless given), each unit fingers fingers of W by L, with a dummy at each end of every row tied to the source rail |
+| Guard ring | `grove::guardring type W L fingers mult ?net?` | a closed tap loop around a W by L opening, fingers contact rows across, mult concentric rings joined on met1; type p ties to vss, type n fills its n-well and ties it to net, vdd unless given |
+| Current mirror | `grove::mirror polarity W L fingers units ?rows? ?buses?` | a reference and its outputs, units giving the reference's unit count first and then each output's, common-centroid over rows rows (1 unless given), each unit fingers fingers of W by L, with a dummy at each end of every row tied to the source rail |
 | Differential pair | `grove::diffpair polarity W L fingers mult` | devices A and B of mult units each, or of {multA multB} units, in A B B A order on a shared source, with a dummy at each end tied to the source |
 | Cascode pair | `grove::cascode polarity W L fingers mult ?Lc?` | a lower device of length L and an upper device of length Lc (L unless given), fingers times mult fingers each, stacked on one diffusion, with a dummy at each end tied to the source |
-| Transistor | `grove::transistor polarity W L fingers mult` | one device of fingers times mult fingers, any count, with a shorted dummy at each end on its own diffusion, tied to the body rail |
+| Transistor | `grove::transistor polarity W L fingers mult ?buses?` | one device of fingers times mult fingers, any count, with a shorted dummy at each end on its own diffusion, tied to the body rail |
+| Gate capacitor | `grove::gatecap polarity W L fingers mult ?rows?` | fingers times mult gates of W by L, split evenly over rows rows (1 unless given), every gate on g and every strip and the body on b, with a tap under every rail and no dummies |
 | MIM array | `grove::mimarray W L fingers mult` | fingers columns by mult rows of cap_mim_m3_1 units with W by L um plates, inside a ring of dummy units, bottom plates on met3 and top plates on met4 |
 
 Each primitive has these ports.
@@ -50,7 +51,14 @@ Each primitive has these ports.
 | Differential pair | ga, gb, da, db, s | s |
 | Cascode pair | s, g, m, gc, d | s, the lower device's source |
 | Transistor | g, d, s, b | b, the body |
+| Gate capacitor | g, b | b, which is also the body |
 | MIM array | top on met4, bottom on met3 | none |
+
+An n-tap ring stands on vdd unless you give it another net. `grove::guardring n 4 4 1 1 sb` labels the ring sb and names the cell ring_n_sb_W4_L4_F1_M1, while a ring on its default net keeps its old name. A p-tap ring ties the common substrate, so it refuses any net but vss. A net name holds letters, digits and underscores and begins with a letter, because it also goes into the cell name. `grove::ring_around` and `grove::ringed_cell` take a ring on its own net as a pair, so `{{n sb} p}` puts a PMOS in a well on sb inside a substrate ring, and `grove::ringed_cell` refuses rings whose outer one is not p, because the vss label goes on it. Two wells on different nets must stand 2.0 um apart (nwell.8), and `grove::well_ring_space` gives the 2.66 um between the outer edges of their rings. `grove::tie_bus` joins a bus to the ring, as `grove::tie_rail` joins the rail.
+
+A transistor draws its buses g, s and d from the devices up, and a mirror ref and then its outputs, unless you give another order as buses, a list of the same bus names. Each bus neighbours only the ones before and after it, so an order such as {s g d} keeps two nets that must not couple apart. `grove::bus_order` refuses an unknown name, a name given twice, an order that leaves a bus out and one that is not a list. A mirror's risers follow its buses, and an order other than the default goes into the cell's name. doc/csa.md gives the order of each CSA device.
+
+A gate capacitor draws no s or d bus and no end dummies. Each strip goes down to the rail b and each gate up to the bus g, and a tap under every rail ties the well or substrate to b, so the cell ties its own body. You give an NMOS capacitor's b vss, because it taps the substrate. The rows stack as the mirror's do, with met2 risers for b and g at the right end, and rows must divide fingers times mult. The outline of a PMOS capacitor covers its n-well, which reaches 0.375 um past an outer rail to enclose the tap, so that a p-tap ring alone keeps the 0.76 um of diff/tap.20. A capacitor has no matching to keep, and neither Magic's full rules nor the kit's KLayout deck checks poly density in a cell, so the rows end on their b strips. The symbols gatecap_n and gatecap_p have the pins g and b and one kit device with drain, source and body on b. Their junction terms equal the drawn strips when you draw mult rows of nf fingers. Another split changes them by whole strips, which does not move a simulation, because both sides of every junction are on b.
 
 A differential pair with equal unit counts repeats A B B A, in half units where the count is odd. Unequal counts take the mirror's common-centroid order. Every unit or half unit begins and ends on the source, so each device has as many fingers with the source on its left as on its right, and fingers must be even, or a multiple of 4 where half units are needed. `grove::pair_order {multA multB}` gives the order.
 
@@ -62,7 +70,7 @@ Each primitive and polarity has a symbol and a parameterised schematic in xschem
 
 Inside a primitive you find li and met1, and met2 risers in a mirror of several rows. The source rail is a horizontal met1 line at the bottom (NMOS) or top (PMOS), and the gate and drain buses are met1 lines on the other side, each labelled at its left end. Between primitives, route met2 vertically and met3 horizontally.
 
-lib/tech.tcl holds the rules and drawing helpers that the generators share, among them `grove::fet_row`, which draws every row. You give it the nets of the strips and gates, diffusion by diffusion, and each gate its own length. A strip or gate on the rail net goes down to the rail, and any other goes up to its net's bus through a contact on each gate finger. A placement can lift the row, turn it upside down, leave its pins unlabelled and tap the body under the rail. Only the mirror asks for the tap, because only its rail is also the body's net.
+lib/tech.tcl holds the rules and drawing helpers that the generators share, among them `grove::fet_row`, which draws every row. You give it the nets of the strips and gates, diffusion by diffusion, and each gate its own length. A strip or gate on the rail net goes down to the rail, and any other goes up to its net's bus through a contact on each gate finger. A placement can lift the row, turn it upside down, leave its pins unlabelled and tap the body under the rail. Only the mirror and the gate capacitor ask for the tap, because only their rails are also the body's net.
 
 ## Current mirror
 
@@ -114,14 +122,16 @@ Each dummy has both plates on `bottom`, so the LVS drops it as a shorted device.
 |---|---|---|
 | tc_ring_p | NMOS, 2 fingers of 2/1 um, in a p-tap ring | d g s vss |
 | tc_ring_n | PMOS, 2 fingers of 2/1 um, in an n-tap ring, inside a p-tap ring | d g s vdd vss |
-| tc_mirror_n | NMOS mirror of units {5 20 4 2}, the load mirror's pattern in small, one 4/8 um finger a unit, in 3 rows, in a p-tap ring | ref out1 out2 out3 vss |
+| tc_mirror_n | NMOS mirror of units {5 20 4 2}, the load mirror's pattern in small, one 4/8 um finger a unit, in 3 rows with the load mirror's bus order {ref out2 out3 out1}, in a p-tap ring | ref out1 out2 out3 vss |
 | tc_mirror_p | PMOS mirror of units {2 4 2}, units of 2 fingers of 2/2 um, in 2 rows, in an n-tap ring inside a p-tap ring | ref out1 out2 vdd vss |
 | tc_diffpair | NMOS pair, 2 units each of 2 fingers of 2/1 um, in a p-tap ring | ga gb da db s vss |
 | tc_cascode | PMOS cascode, 2 units of 4 fingers of 5 um, L 0.5 um and Lc 1.5 um, source tied to an n-tap ring inside a p-tap ring | g m gc d vdd vss |
-| tc_transistor | PMOS, one finger of 0.42/4 um, body tied to an n-tap ring inside a p-tap ring | g d s vdd vss |
+| tc_transistor | PMOS, one finger of 0.42/4 um with the buses in Mf's order {s g d}, body tied to an n-tap ring inside a p-tap ring | g d s vdd vss |
 | tc_mimarray | MIM array of 2 by 1 units of 2.4 by 2.4 um, in a p-tap ring | top bottom vss |
+| tc_well | two PMOS of 4 fingers of 4/1 um, the level shift's size, side by side, a in an n-tap ring on vdd and b with its body and source on an n-tap ring on sb, the wells 2.0 um apart, both inside a p-tap ring | ga da sa gb db sb vdd vss |
+| tc_gatecap | PMOS gate capacitor of 8 fingers of 4/8 um, mult 2 of 4 fingers in 2 rows, b on vdd and tapping its own well, in a p-tap ring | g vdd vss |
 
-Each cell is drawn by cells/CELL.tcl and has a schematic xschem/CELL.sch. `grove::ringed_cell name primitive types` starts such a cell: it places the primitive inside rings of the types you give from the inside out, `p` around an NMOS or `{n p}` around a PMOS in its well, labels vss on the outer ring and returns the box of each ring. Ports are labelled on met2 at the cell edge, and the substrate tie `vss` on the outer ring's met1. The mirror test cells bring each net out along its riser. tc_mimarray is the exception, with `top` on met4 and `bottom` on met3 at the cell edge, carried over the ring. The committed LEF views in lef/ must equal the ones that `make` writes into build/lef/.
+Each cell is drawn by cells/CELL.tcl and has a schematic xschem/CELL.sch. `grove::ringed_cell name primitive types` starts such a cell: it places the primitive inside rings of the types you give from the inside out, `p` around an NMOS or `{n p}` around a PMOS in its well, labels vss on the outer ring and returns the box of each ring. Ports are labelled on met2 at the cell edge, and the substrate tie `vss` on the outer ring's met1. The mirror test cells bring each net out along its riser. tc_mimarray is the exception, with `top` on met4 and `bottom` on met3 at the cell edge, carried over the ring. tc_gatecap has only the p-tap ring, because its rows tap the well under every rail. The committed LEF views in lef/ must equal the ones that `make` writes into build/lef/.
 
 ## Sizing
 
@@ -180,5 +190,7 @@ tests/junctions.test checks the drain and source areas and perimeters that the p
 tests/step.test runs the step post script on hand-made waveforms, staircases and leak tables from tests/cases/step: settling just inside and just outside the 0.1 % band on both sides, steps 0.49 % and 0.51 % too large and too small, nonlinearity with unequal deviations of opposite sign in both orders, a charge curve against its hand integral within 0.1 %, and missing and garbled inputs. tests/step_csa.test runs benches/step.sp unchanged on the CSA schematic at tt and compares cf_eff_ff with an AC-integrated charge curve within 0.3 % and with the kit's MIM terms within 3 %, the 1 fC gain with the 25 fC gain within 1 %, and settle_ns with ngspice's meas of the last band exit within 1 ns. doc/csa.md gives the figures.
 
 tests/probe.test holds the loop probe to a two-pole network of ideal elements whose phase margin, unity-gain frequency and loop gain at 1 kHz the test works out by hand, with Mf in the network and out of the loop, and to netlists without Mf, without Cf or garbled, which fail with a message. tests/loop_csa.test compares the unity-gain frequency at tt with the closed-loop bandwidth, and tests/step_csa.test the static error with 1/(1+T0). tests/noise.test runs benches/noise.sp on a stand-in with a known series noise, for the shaper's peak at 2 tau and 2/e^2 and the ENC of white and 1/f noise against closed-form integrals. tests/noise_csa.test compares the ENC at tt with a hand calculation and checks that no device gives negative noise. tests/trnoise.test covers the transient noise check's window, source sizing, fit and readers, and shows sources twice too large failing on a resistor network. doc/csa.md gives the figures.
+
+tests/well.test checks the ring's net, its refusals and the cell names, and tests/well_magic.test extracts a ring on sb, shows two wells one grid step inside 2.0 um failing nwell.8 and clean at 2.0 um, and extracts tc_well with device a's body on vdd and device b's on sb. tests/buses.test refuses each bad bus order of the transistor and the mirror. tests/buses_magic.test draws Mf, M3 and the load mirror in their default orders and in the orders of doc/csa.md, extracts both in Magic and finds the coupling between the named buses at least halved, and finds the same devices in both orders. tests/gatecap.test refuses each gate-capacitor parameter just past its limit and garbled, and netlists both schematics from tests/cases/gatecap/both.sch to read their junction terms in ngspice. tests/gatecap_magic.test extracts capacitors of both polarities in one to three rows, finds each device's drain, source and body on b and its gate on g, and finds ringed capacitors of both polarities in one to four rows clean under Magic's full rules. It also rings a PMOS row by its rail rather than its well and sees diff/tap.20 and diff/tap.11 fail.
 
 tests/margins.test covers checks/margins.tcl, its readers and the role of every device in the CSA netlist. tests/csa_bias.test compares the margins and Rf that sizing/size_csa.tcl predicts at tt from the gm/ID tables with the simulated ones, within 20 %. tests/csa_netlist.test builds the CSA netlist from a missing and from garbled sizes files and checks that the build stops with a message and leaves no netlist.

@@ -46,6 +46,33 @@ The replica sets Mf's gate vfb. A copy of M1 of 5 fingers at 0.1 uA runs at a fi
 | Replica of Mf | x18 | transistor_p | 50 copies of 0.42/4 um |
 | Bypass capacitors | x19, x20, x21 | transistor_p | 44, 22 and 22 fingers of 4/8 um |
 
+## Bus orders and well ties for the layout
+
+The layout is not drawn yet. When it is, each device below takes the bus order and the well that the table gives, so that no two buses that must not couple lie side by side. A primitive's buses run from the devices up in the order you give, and each bus neighbours only the ones before and after it.
+
+| Device | Primitive | Bus order | Well or body | Why |
+|---|---|---|---|---|
+| Mf | transistor p | s g d | a vdd well | `in` and `out` sit on s and d, and any capacitance between them adds to Cf |
+| M3 | transistor n | d g s | the substrate | `out` and M4's drain sit on d and s |
+| Reference, M4 and sinks | mirror n of {5 100 2 1} in 3 rows | ref out2 out3 out1 | the substrate | M4's drain, out1, stands outermost beside the replica sink vfb, and the gate bus nearest the devices beside the cascode reference sink |
+| Level shift | transistor p | g s d | its own well tied to vcp_reference | its body is on its source |
+| Follower | transistor p | g s d | its own well tied to vcp | its body is on its source |
+| Bypass capacitors | gatecap p, 44, 22 and 22 fingers of 4/8 um, each in 2 rows | g and b | b on vdd, tapped under every rail | a gate-capacitor row has no s or d bus and no dummies |
+| Every other PMOS | transistor p or cascode p | the default | a vdd well | its body is on vdd |
+
+tests/buses_magic.test draws each device of the table's first three rows in both orders and extracts them in Magic. Its run in `tclsh tests/run.tcl` gave these couplings.
+
+| Device | Buses | Default order | Order of the table |
+|---|---|---|---|
+| Mf, 0.42/4 um | s to d | 1.334 fF | 0.044 fF |
+| M3, 13 fingers of 4/2 um | d to s | 4.067 fF | 0.935 fF |
+| Load mirror, 107 units of 4/8 um in 3 rows | ref to out1 | 116.274 fF | 29.107 fF |
+| Load mirror, 107 units of 4/8 um in 3 rows | out1 to out2, and out1 to out3 | | 3.664 fF and 89.946 fF |
+
+tests/gatecap_magic.test draws the three bypass capacitors in 2 gate-capacitor rows each and as single transistors. They take 4645.5 um2 as rows against 5975.4 um2 as transistors, 22.3 % less.
+
+The mirror keeps 29 fF between ref and out1 in any order, because every drain strip of M4 crosses the gate bus on its way up when the gate bus lies nearest the devices, and the gate strips cross out1 when out1 lies nearest. The order also leaves out1 beside out3 rather than out2. out2 feeds the level shift, whose node drives the follower and so M2's gate, while a disturbance of vfb on out3 moves only Mf's picoamperes.
+
 ## Building and checking
 
 | Command | What it does |

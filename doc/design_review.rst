@@ -131,7 +131,7 @@ The charge step of the drawn schematic and the CSA's cells drawn with the librar
      - The in to out coupling of the drawn cells is about 2.1 fF, not the 0.5 fF that Cf was centred on.
      - high
      - The wiring term is measured on the extracted netlist and Cf is re-centred there.
-     - Partly built. The transistor takes a bus order, and Mf drawn as {s g d} couples s to d by 0.044 fF against 1.334 fF in the default order (tests/buses_magic.test). The wiring term and the centring wait for the layout. On the schematic the gain reads up to 48.45 mV/fC at the low-capacitor corners (pending rows csa:spec:charge_gain and csa-design:layout).
+     - Partly built. The transistor takes a bus order, and Mf drawn as {s g d} couples s to d by 0.044 fF against 1.334 fF in the default order (tests/buses_magic.test in `bash .ci/run` at commit b36e8b7). The wiring term and the centring wait for the layout. On the schematic the gain reads up to 48.45 mV/fC at the low-capacitor corners (pending rows csa:spec:charge_gain and csa-design:layout).
    * - L2
      - The drawn cells load out, in and M4's drain enough to use up the settling margin.
      - high

@@ -60,7 +60,7 @@ The layout is not drawn yet. When it is, each device below takes the bus order a
 | Bypass capacitors | gatecap p, 44, 22 and 22 fingers of 4/8 um, each in 2 rows | g and b | b on vdd, tapped under every rail | a gate-capacitor row has no s or d bus and no dummies |
 | Every other PMOS | transistor p or cascode p | the default | a vdd well | its body is on vdd |
 
-tests/buses_magic.test draws each device of the table's first three rows in both orders and extracts them in Magic. Its run in `tclsh tests/run.tcl` gave these couplings.
+tests/buses_magic.test draws each device of the table's first three rows in both orders and extracts them in Magic. Its run in `bash .ci/run` on a clean clone of commit b36e8b7 gave these couplings.
 
 | Device | Buses | Default order | Order of the table |
 |---|---|---|---|
@@ -69,7 +69,7 @@ tests/buses_magic.test draws each device of the table's first three rows in both
 | Load mirror, 107 units of 4/8 um in 3 rows | ref to out1 | 116.274 fF | 29.107 fF |
 | Load mirror, 107 units of 4/8 um in 3 rows | out1 to out2, and out1 to out3 | | 3.664 fF and 89.946 fF |
 
-tests/gatecap_magic.test draws the three bypass capacitors in 2 gate-capacitor rows each and as single transistors. They take 4645.5 um2 as rows against 5975.4 um2 as transistors, 22.3 % less.
+tests/gatecap_magic.test draws the three bypass capacitors in 2 gate-capacitor rows each and as single transistors. In the same run they take 4645.5 um2 as rows against 5975.4 um2 as transistors, 22.3 % less.
 
 The mirror keeps 29 fF between ref and out1 in any order, because every drain strip of M4 crosses the gate bus on its way up when the gate bus lies nearest the devices, and the gate strips cross out1 when out1 lies nearest. The order also leaves out1 beside out3 rather than out2. out2 feeds the level shift, whose node drives the follower and so M2's gate, while a disturbance of vfb on out3 moves only Mf's picoamperes.
 

@@ -13,8 +13,8 @@ CSA_SIZES ?= design/csa_sizes.tcl
 CELLS := tc_ring_p tc_ring_n tc_mirror_n tc_mirror_p tc_diffpair tc_cascode tc_transistor tc_mimarray tc_well tc_gatecap
 LIBRARY := $(wildcard lib/*.tcl)
 
-GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/csa.gds
+LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/csa.lef
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 GMID_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
@@ -39,6 +39,13 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/%.tcl $(LIBRARY)
 	@echo "magic: drawing $*"
 	@$(MAGIC) cells/$*.tcl < /dev/null > $(BUILD)/magic/$*.log 2>&1 || { tail -20 $(BUILD)/magic/$*.log; exit 1; }
 	@grep -q "grove: wrote $*" $(BUILD)/magic/$*.log || { tail -20 $(BUILD)/magic/$*.log; exit 1; }
+
+# Draw the CSA from the primitives at the committed sizes
+$(BUILD)/gds/csa.gds $(BUILD)/lef/csa.lef &: cells/csa.tcl $(LIBRARY) $(CSA_SIZES)
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/magic
+	@echo "magic: drawing csa"
+	@$(MAGIC) cells/csa.tcl < /dev/null > $(BUILD)/magic/csa.log 2>&1 || { tail -20 $(BUILD)/magic/csa.log; exit 1; }
+	@grep -q "grove: wrote csa" $(BUILD)/magic/csa.log || { tail -20 $(BUILD)/magic/csa.log; exit 1; }
 
 tables: $(GMID)
 

@@ -26,18 +26,22 @@ proc grove::cascode_row {fingers mult L Lc} {
 }
 
 # Draw the cascode pair
+# Tap the body under the source rail where taps is 1, so that the well has a tie of its own besides any ring.
 
-proc grove::cascode {polarity W L fingers mult {Lc ""}} {
+proc grove::cascode {polarity W L fingers mult {Lc ""} {taps 0}} {
     if {$Lc eq ""} {
         set Lc $L
     }
     grove::cascode_check $polarity $W $L $fingers $mult $Lc
-    set name [grove::cell_name cascode_$polarity W$W L$L Lc$Lc F$fingers M$mult]
+    if {$taps ni {0 1}} {
+        error "taps: '$taps' is neither 0 nor 1"
+    }
+    set name [grove::cell_name cascode_$polarity W$W L$L Lc$Lc F$fingers M$mult {*}[expr {$taps ? "T" : ""}]]
     if {[grove::exists $name]} {
         return $name
     }
     set row [grove::cascode_row $fingers $mult $L $Lc]
     grove::new_cell $name
-    grove::remember $name [grove::fet_row $polarity $W [list $row] {g gc m d} s]
+    grove::remember $name [grove::fet_row $polarity $W [list $row] {g gc m d} s [dict create taps $taps]]
     return $name
 }

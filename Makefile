@@ -24,14 +24,16 @@ SIZING := $(BUILD)/sizing/csa_sizes.tcl $(BUILD)/sizing/predictions.csv $(BUILD)
 GMID_PLOTS := efficiency gain frequency
 GUIDE_PLOTS := $(foreach device,$(GMID_DEVICES),$(GMID_PLOTS:%=doc/sizing/$(device)_tt_%.png))
 
-.PHONY: all layouts netlists tables plots sizing test trnoise test-extracted check clean
-all: layouts netlists tables sizing core-check margins
+.PHONY: all layouts netlists extracted tables plots sizing test trnoise test-extracted check clean
+all: layouts netlists extracted tables sizing core-check margins
 
 include mk/xschem.mk
 include mk/sizing.mk
 include mk/margins.mk
 
 layouts: $(GDS)
+
+extracted: $(BUILD)/extraction/csa_merged.spice
 
 # Draw one test cell, its GDS and LEF together
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/%.tcl $(LIBRARY)
@@ -46,6 +48,14 @@ $(BUILD)/gds/csa.gds $(BUILD)/lef/csa.lef &: cells/csa.tcl $(LIBRARY) $(CSA_SIZE
 	@echo "magic: drawing csa"
 	@$(MAGIC) cells/csa.tcl < /dev/null > $(BUILD)/magic/csa.log 2>&1 || { tail -20 $(BUILD)/magic/csa.log; exit 1; }
 	@grep -q "grove: wrote csa" $(BUILD)/magic/csa.log || { tail -20 $(BUILD)/magic/csa.log; exit 1; }
+
+# Extract the CSA in Magic and merge its identical parallel fingers for the sign-off
+$(BUILD)/extraction/csa_merged.spice: $(BUILD)/gds/csa.gds cells/csa_extract.tcl checks/merge_fingers.tcl
+	@mkdir -p $(BUILD)/extraction/magic
+	@echo "magic: extracting csa"
+	@$(MAGIC) cells/csa_extract.tcl < /dev/null > $(BUILD)/magic/csa_extract.log 2>&1 || { tail -20 $(BUILD)/magic/csa_extract.log; exit 1; }
+	@grep -q "csa_extract: wrote" $(BUILD)/magic/csa_extract.log || { tail -20 $(BUILD)/magic/csa_extract.log; exit 1; }
+	tclsh checks/merge_fingers.tcl $(BUILD)/extraction/magic/csa.spice $@ csa "vdd vss ibias in out"
 
 tables: $(GMID)
 

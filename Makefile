@@ -68,8 +68,8 @@ $(BUILD)/gmid/%.csv $(GMID_PLOTS:%=$(BUILD)/gmid/plots/\%_%.png): sizing/gmid.tc
 		|| { cat $(BUILD)/gmid/$*.log; exit 1; }
 	@echo "gmid: wrote $(BUILD)/gmid/$*.csv and its plots"
 
-# Copy the plots that the sizing guide shows, and plot the charge step and the loop gain at tt
-plots: $(GUIDE_PLOTS) doc/csa/step_tt.png doc/csa/loop_tt.png
+# Copy the plots that the sizing guide shows, plot the charge step and the loop gain at tt, and draw the floorplan
+plots: $(GUIDE_PLOTS) doc/csa/step_tt.png doc/csa/loop_tt.png doc/csa/floorplan.png
 
 doc/sizing/%.png: $(BUILD)/gmid/plots/%.png
 	@mkdir -p $(@D)
@@ -79,6 +79,11 @@ doc/sizing/%.png: $(BUILD)/gmid/plots/%.png
 doc/csa/step_tt.png: benches/step.sp benches/step.tcl benches/step_plot.tcl signoff/csa.toml $(XSCHEM_NETLIST_DIR)/csa.spice
 	signoff sim signoff/csa.toml step --corner tt --schematic --samples 0
 	tclsh benches/step_plot.tcl $(BUILD)/signoff/csa.sim.step/spec/step/tt $@
+
+# Render the CSA's floorplan from its GDS with KLayout's Python module
+PYTHON_EXE ?= python3
+doc/csa/floorplan.png: $(BUILD)/gds/csa.gds cells/csa_floorplan.py
+	$(PYTHON_EXE) cells/csa_floorplan.py $< $@
 
 # Probe the schematic's loop at tt through signoff and plot its Bode diagram
 doc/csa/loop_tt.png: checks/probe.tcl benches/loop_plot.tcl signoff/csa.toml $(XSCHEM_NETLIST_DIR)/csa.spice

@@ -124,18 +124,23 @@ proc layout::column {left right preferred low high {origin ""}} {
     error "layout: no free column between $left and $right for a stub from $low to $high"
 }
 
-# Run a stub from a metal1 line down or up to its net's track
-proc layout::stub {net x y} {
+# Run metal2 from a height to its net's track, and keep the column from the lowest point it holds
+proc layout::drop {net x y {low ""}} {
     variable tracks
     variable ends
     variable stub_width
     set track [dict get $tracks $net]
     set half [expr {$stub_width / 2}]
-    grove::via1 $x $y
     grove::paint metal2 [expr {$x - $half}] [expr {min($y, $track)}] [expr {$x + $half}] [expr {max($y, $track)}]
     layout::via2 $x $track
-    reserve $x $y $track
+    reserve $x [expr {$low eq "" ? $y : $low}] $track
     dict lappend ends $net $x
+}
+
+# Run a stub from a metal1 line down or up to its net's track
+proc layout::stub {net x y} {
+    grove::via1 $x $y
+    drop $net $x $y
 }
 
 # Connect a placed primitive's bus or rail to its net
@@ -154,16 +159,9 @@ proc layout::connect {label line net {preferred ""}} {
 # Connect a riser's end to its net
 proc layout::connect_riser {label riser net} {
     variable tracks
-    variable ends
-    variable stub_width
     lassign [layout::riser $label $riser] x low high
     set track [dict get $tracks $net]
-    set end [expr {$track > $high ? $high : $low}]
-    set half [expr {$stub_width / 2}]
-    grove::paint metal2 [expr {$x - $half}] [expr {min($end, $track)}] [expr {$x + $half}] [expr {max($end, $track)}]
-    layout::via2 $x $track
-    reserve $x $low $track
-    dict lappend ends $net $x
+    drop $net $x [expr {$track > $high ? $high : $low}] [expr {$track > $high ? $low : $high}]
 }
 
 # Connect one side of a ring to its net
@@ -374,10 +372,7 @@ set foot [expr {[dict get $outline bottom] + $dy}]
 set via_y [expr {$foot - [grove::units 0.8]}]
 grove::paint metal3 [expr {$r1 + $dx}] [expr {$via_y - $stub_half}] [expr {$r2 + $dx}] $foot
 layout::via2 $x $via_y
-grove::paint metal2 [expr {$x - $stub_half}] [dict get $layout::tracks out] [expr {$x + $stub_half}] $via_y
-layout::via2 $x [dict get $layout::tracks out]
-layout::reserve $x [dict get $layout::tracks out] $via_y
-dict lappend layout::ends out $x
+layout::drop out $x $via_y
 
 # Connect Cf's top plates to in beside the array
 # Turn the top plates down on metal3 past the array's right edge, so that in runs beside the array and not under its bottom plates.
@@ -391,10 +386,7 @@ set jog [expr {[grove::units 0.5] / 2}]
 grove::paint metal3 [expr {$exit - $jog}] [expr {$turn_y - $jog}] [expr {$side + $stub_half}] [expr {$turn_y + $jog}]
 grove::via3 $exit $turn_y
 layout::via2 $side $turn_y
-grove::paint metal2 [expr {$side - $stub_half}] [dict get $layout::tracks in] [expr {$side + $stub_half}] $turn_y
-layout::via2 $side [dict get $layout::tracks in]
-layout::reserve $side [dict get $layout::tracks in] $turn_y
-dict lappend layout::ends in $side
+layout::drop in $side $turn_y
 
 # Connect the load mirror on its risers
 foreach {riser net} {vss vss ref ibias out1 load_source out2 shift out3 vfb} {

@@ -106,7 +106,7 @@ The feasibility run changed the current budget, the mirror's interface, the repl
 Review of the drawn schematic and the layout step
 -------------------------------------------------
 
-The charge step of the drawn schematic and the CSA's cells drawn with the library gave seven more cases. D1 and D2 are built. The primitive options that the layout cases need are built, and the cases themselves wait for the CSA layout.
+The charge step of the drawn schematic and the CSA's cells drawn with the library gave seven more cases. D1 and D2 are built. The primitive options that the layout cases need are built, and the CSA's layout is drawn and signed off on its merged extraction, where L1, L2 and L5 stay partly open.
 
 .. list-table::
    :header-rows: 1
@@ -131,24 +131,24 @@ The charge step of the drawn schematic and the CSA's cells drawn with the librar
      - The in to out coupling of the drawn cells is about 2.1 fF, not the 0.5 fF that Cf was centred on.
      - high
      - The wiring term is measured on the extracted netlist and Cf is re-centred there.
-     - Partly built. The transistor takes a bus order, and Mf drawn as {s g d} couples s to d by 0.044 fF against 1.334 fF in the default order (tests/buses_magic.test in `bash .ci/run` at commit b36e8b7). The wiring term and the centring wait for the layout. On the schematic the gain reads up to 48.45 mV/fC at the low-capacitor corners (pending rows csa:spec:charge_gain and csa-design:layout).
+     - Partly built. cells/csa.tcl draws Mf as {s g d}, which couples s to d by 0.044 fF against 1.334 fF in the default order (tests/buses_magic.test). The drawn CSA still puts 2.77 fF of wiring between in and out, and cf_eff_ff reads 27.89 fF extracted against 25.11 fF on the schematic at tt (tests/wiring_extracted.test). Cf is not re-centred for it yet, so charge_gain reads 30.30 mV/fC at ss_hot after extraction and stays pending (doc/csa.md, section Layout).
    * - L2
      - The drawn cells load out, in and M4's drain enough to use up the settling margin.
      - high
      - Bus orders keep the named nodes apart, and the extracted capacitances go into the sizing's settling budget.
-     - Partly built. The transistor and the mirror take a bus order. tests/buses_magic.test extracts M3 as {d g s} with 0.935 fF from d to s against 4.067 fF, and the load mirror as {ref out2 out3 out1} with 29.107 fF from ref to out1 against 116.274 fF. The settling budget waits for the layout (pending row csa-design:layout). The schematic settles in 137.6 ns at the worst crossing.
+     - Partly built. The CSA's layout keeps M3's drain from its source and M4's drain from the mirror's gate bus with the bus orders of doc/csa.md. It still puts 271.81 fF of wiring on M4's drain, 143.34 fF on vcp, 7.44 fF between in and vcp and 90.6 fF between M4's drain and vfb, and settling reads 387.8 to 633.7 ns over the corners after extraction, against 137.6 ns at worst on the schematic. The rows stay pending. The settling budget of the sizing does not take the extracted capacitances yet.
    * - L3
      - Re-simulating the per-finger extracted netlist overruns the sign-off budget.
      - high
      - One transient a charge, one held staircase, and the extracted step run timed before the bench is fixed.
-     - Partly built. The bench runs one transient a charge and one staircase. A scratch per-finger copy of the schematic netlist, 321 devices, ran the bench at ss_cold_3v0 in 45.4 s against 3.4 s for the schematic (doc/csa.md).
+     - Built for the sign-off. A step run on Magic's per-finger netlist of 369 devices took 65.8 s at tt and 64.5 s at ss_cold_3v0 at commit b613d47. The sign-off runs on Magic's extraction with identical parallel fingers merged, 36 devices (checks/merge_fingers.tcl, signoff's extracted key), whose step at tt lies within 0.0073 % of the per-finger netlist's in every figure and took 6.3 s against 69.0 s (tests/merged_extracted.test). The whole signoff run took about 4 minutes (doc/csa.md).
    * - L4
      - No primitive ties a well to a net other than vdd.
      - medium
      - The ring or the transistor primitive takes the net of its well tie.
-     - Built as a primitive. grove::guardring takes the net of an n-tap ring, and a p-tap ring refuses any net but vss. tc_well holds a PMOS with its body on vdd and one with its body on its own source sb, in wells 2.0 um apart inside one p-tap ring, and passes signoff's drc, lvs, pex, lef and rebuilt. tests/well_magic.test finds two wells one grid step inside 2.0 um failing nwell.8. The level shift and the follower take such wells when the layout is drawn (doc/csa.md).
+     - Built. grove::guardring takes the net of an n-tap ring, and a p-tap ring refuses any net but vss. tc_well passes signoff's drc, lvs, pex, lef and rebuilt, and tests/well_magic.test finds two wells one grid step inside 2.0 um failing nwell.8. The CSA's layout stands the level shift in a well on vcp_reference and the follower in a well on vcp, and passes signoff's drc and lvs.
    * - L5
      - The bare cells already exceed the 0.02 mm2 stretch area.
      - low
      - A gate-capacitor row for the bypass capacitors, and the area printed by signoff.
-     - Partly built. grove::gatecap draws a gate-capacitor row with its source, drain and body on one rail, and tc_gatecap passes signoff's drc, lvs, pex, lef and rebuilt. tests/gatecap_magic.test draws the three bypass capacitors in 2 rows each in 4645.5 um2, against 5975.4 um2 as transistors, 1329.9 um2 less. The area of the CSA waits for its layout (pending row csa-design:layout).
+     - Partly built. The CSA's layout draws its bypass capacitors as gate-capacitor rows, 4645.5 um2 against 5975.4 um2 as transistors (tests/gatecap_magic.test), and tc_gatecap passes signoff's checks. The CSA still takes 38,116 um2, against the 20,000 um2 of the stretch row, which stays missed.

@@ -2,7 +2,7 @@
 
 grove-cells is a library of layout primitives for the SKY130 thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1 at a 3.3 V supply. A charge-sensitive amplifier (CSA) built only from these primitives proves the library. Magic Tcl generators draw every layout from source, xschem netlists every schematic, and the `signoff` command judges the result against the specification in signoff/csa.limits.toml.
 
-This release holds seven primitives, the guard ring, the current mirror, the differential pair, the cascode pair, the single transistor, the gate capacitor and the MIM capacitor array, and their ten test cells. It also holds the gm/ID tables of both devices, the sizing of the CSA, and the CSA schematic with its bias network, checked at the 14 corners, two crossings and 30 mismatch samples for supply current, feedback resistance, start-up, saturation margins, the charge step, the loop gain and the noise. The parts still to come are listed in signoff/pending.
+This release holds seven primitives, the guard ring, the current mirror, the differential pair, the cascode pair, the single transistor, the gate capacitor and the MIM capacitor array, and their ten test cells. It also holds the gm/ID tables of both devices, the sizing of the CSA, and the CSA with its bias network, drawn from the primitives and checked on its extraction at the 14 corners, two crossings and 30 mismatch samples for supply current, feedback resistance, start-up, saturation margins, the charge step, the loop gain and the noise. The parts still to come are listed in signoff/pending.
 
 ## Set-up
 
@@ -19,6 +19,7 @@ You need these tools on PATH.
 | netgen | layout against schematic, run by signoff |
 | openvaf | compiles the Verilog-A model, once it is written |
 | tclsh with tcllib | tcltest for the unit tests, json and csv for reports |
+| KLayout's Python module | draws the CSA's floorplan picture with `make doc/csa/floorplan.png`, given as PYTHON_EXE |
 
 The kit must be under `$PDK_ROOT` (default /opt/pdk) as `$PDK` (default sky130A). xschem in batch needs `$HOME/.xschem` to exist, and the Makefile makes it.
 
@@ -148,7 +149,7 @@ sizing/gmid.tcl sweeps both thick-oxide devices at eight lengths and six corners
 
 ## CSA
 
-xschem/csa.sch is the CSA with its bias network, drawn from the library's symbols, and xschem/csa.sym its symbol with the ports vdd, vss, ibias, in and out. The schematic reads every size and unit count from design/csa_sizes.tcl through xschem/csa_values.tcl, and the netlist build stops with a message when that file is missing or garbled. benches/supply.sp prints the supply current and Mf's resistance, and benches/startup.sp ramps the supply. benches/step.sp steps the CSA at 1, 5, 10, 15, 20 and 25 fC and holds `out` in levels to read the feedback network's charge curve on the same instance, and its post script benches/step.tcl prints the gain, static error, settling time, nonlinearity and cf_eff_ff. checks/probe.tcl opens the loop at `out` with a Tian probe, holds Mf's DC path through a large inductor and prints the phase margin, the unity-gain frequency and the loop gain at 1 kHz. benches/noise.sp integrates the noise through an ideal CR-RC2 shaper of 1 us peaking and prints the ENC, and `make trnoise` runs checks/trnoise.tcl, which drives the same shaper with trnoise sources sized from .noise and compares the two RMS values at tt. signoff/csa.toml adds the corners ss_cold_3v0_low and ss_hot_low, the two crossings of design review finding S1, and plants the faults half_cf and short_input from tests/faults/. `make margins` runs checks/margins.tcl, which tabulates every device's saturation margin at the 14 corners in build/csa/margins.csv. doc/csa.md is the guide, with the figures.
+xschem/csa.sch is the CSA with its bias network, drawn from the library's symbols, and xschem/csa.sym its symbol with the ports vdd, vss, ibias, in and out. The schematic reads every size and unit count from design/csa_sizes.tcl through xschem/csa_values.tcl, and the netlist build stops with a message when that file is missing or garbled. benches/supply.sp prints the supply current and Mf's resistance, and benches/startup.sp ramps the supply. benches/step.sp steps the CSA at 1, 5, 10, 15, 20 and 25 fC and holds `out` in levels to read the feedback network's charge curve on the same instance, and its post script benches/step.tcl prints the gain, static error, settling time, nonlinearity and cf_eff_ff. checks/probe.tcl opens the loop at `out` with a Tian probe, holds Mf's DC path through a large inductor and prints the phase margin, the unity-gain frequency and the loop gain at 1 kHz. benches/noise.sp integrates the noise through an ideal CR-RC2 shaper of 1 us peaking and prints the ENC, and `make trnoise` runs checks/trnoise.tcl, which drives the same shaper with trnoise sources sized from .noise and compares the two RMS values at tt. signoff/csa.toml adds the corners ss_cold_3v0_low and ss_hot_low, the two crossings of design review finding S1, and plants the faults half_cf and short_input from tests/faults/. `make margins` runs checks/margins.tcl, which tabulates every device's saturation margin at the 14 corners in build/csa/margins.csv. cells/csa.tcl draws the CSA's layout from the primitives, and `make extracted` extracts it with cells/csa_extract.tcl and merges its identical parallel fingers with checks/merge_fingers.tcl into build/extraction/csa_merged.spice, on which signoff/csa.toml signs the CSA off. The faults open_cascode_bias_lvs and open_cascode_bias_gain cut M3's gate from vcn in the layout, and checks/gain_check.tcl steps the cut extraction for the second. doc/csa.md is the guide, with the figures.
 
 ## Tests
 
@@ -192,5 +193,7 @@ tests/step.test runs the step post script on hand-made waveforms, staircases and
 tests/probe.test holds the loop probe to a two-pole network of ideal elements whose phase margin, unity-gain frequency and loop gain at 1 kHz the test works out by hand, with Mf in the network and out of the loop, and to netlists without Mf, without Cf or garbled, which fail with a message. tests/loop_csa.test compares the unity-gain frequency at tt with the closed-loop bandwidth, and tests/step_csa.test the static error with 1/(1+T0). tests/noise.test runs benches/noise.sp on a stand-in with a known series noise, for the shaper's peak at 2 tau and 2/e^2 and the ENC of white and 1/f noise against closed-form integrals. tests/noise_csa.test compares the ENC at tt with a hand calculation and checks that no device gives negative noise. tests/trnoise.test covers the transient noise check's window, source sizing, fit and readers, and shows sources twice too large failing on a resistor network. doc/csa.md gives the figures.
 
 tests/well.test checks the ring's net, its refusals and the cell names, and tests/well_magic.test extracts a ring on sb, shows two wells one grid step inside 2.0 um failing nwell.8 and clean at 2.0 um, and extracts tc_well with device a's body on vdd and device b's on sb. tests/buses.test refuses each bad bus order of the transistor and the mirror. tests/buses_magic.test draws Mf, M3 and the load mirror in their default orders and in the orders of doc/csa.md, extracts both in Magic and finds the coupling between the named buses at least halved, and finds the same devices in both orders. tests/gatecap.test refuses each gate-capacitor parameter just past its limit and garbled, and netlists both schematics from tests/cases/gatecap/both.sch to read their junction terms in ngspice. tests/gatecap_magic.test extracts capacitors of both polarities in one to three rows, finds each device's drain, source and body on b and its gate on g, and finds ringed capacitors of both polarities in one to four rows clean under Magic's full rules. It also rings a PMOS row by its rail rather than its well and sees diff/tap.20 and diff/tap.11 fail.
+
+tests/merge_fingers.test merges hand-made fingers, dummies and MIM units from tests/cases/merge and refuses garbled, unknown and continued device lines. tests/gain_check.test holds the gain check's window just inside and just past both limits. tests/merged_extracted.test steps the merged and the per-finger extraction at tt and holds every figure within 0.2 %, and tests/wiring_extracted.test compares cf_eff_ff of the extraction and the schematic with the wiring between `in` and `out`.
 
 tests/margins.test covers checks/margins.tcl, its readers and the role of every device in the CSA netlist. tests/csa_bias.test compares the margins and Rf that sizing/size_csa.tcl predicts at tt from the gm/ID tables with the simulated ones, within 20 %. tests/csa_netlist.test builds the CSA netlist from a missing and from garbled sizes files and checks that the build stops with a message and leaves no netlist.

@@ -2,7 +2,7 @@
 
 The charge-sensitive amplifier is a PMOS common-source input M1 with its cascode M2, loaded by an NMOS cascode M3 on the mirror output M4, with the MIM array Cf and the subthreshold PMOS Mf from `in` to `out`. A positive charge into `in` moves `out` down by Q/Cf. xschem/csa.sch draws it from the library's symbols alone, and every size and unit count comes from design/csa_sizes.tcl, which sizing/size_csa.tcl writes (see the sizing guide). The only ideal elements are in the benches.
 
-The figures on this page come from `bash .ci/run` on clean clones limited to two cores, the charge step's from commit 2ee6c6a and the loop, noise and run-time figures from commit 9f18de9, unless a table names another run. The run at 9f18de9 gave the same step figures. The commands that made them are named with each table. The layout is not drawn yet, so every figure is of the schematic.
+The figures on this page come from `bash .ci/run` on clean clones limited to two cores, the charge step's from commit 2ee6c6a and the loop, noise and run-time figures from commit 9f18de9, unless a table names another run. The run at 9f18de9 gave the same step figures. The commands that made them are named with each table. The figures of the sections before Layout are of the schematic, and section Layout gives those of the extracted layout.
 
 ## Ports
 
@@ -48,7 +48,7 @@ The replica sets Mf's gate vfb. A copy of M1 of 5 fingers at 0.1 uA runs at a fi
 
 ## Bus orders and well ties for the layout
 
-The layout is not drawn yet. When it is, each device below takes the bus order and the well that the table gives, so that no two buses that must not couple lie side by side. A primitive's buses run from the devices up in the order you give, and each bus neighbours only the ones before and after it.
+cells/csa.tcl draws each device below with the bus order and the well that the table gives, so that no two buses that must not couple lie side by side. A primitive's buses run from the devices up in the order you give, and each bus neighbours only the ones before and after it.
 
 | Device | Primitive | Bus order | Well or body | Why |
 |---|---|---|---|---|
@@ -73,12 +73,74 @@ tests/gatecap_magic.test draws the three bypass capacitors in 2 gate-capacitor r
 
 The mirror keeps 29 fF between ref and out1 in any order, because every drain strip of M4 crosses the gate bus on its way up when the gate bus lies nearest the devices, and the gate strips cross out1 when out1 lies nearest. The order also leaves out1 beside out3 rather than out2. out2 feeds the level shift, whose node drives the follower and so M2's gate, while a disturbance of vfb on out3 moves only Mf's picoamperes.
 
+## Layout
+
+cells/csa.tcl draws the whole CSA from the library's primitives at the sizes of design/csa_sizes.tcl, and `make build/gds/csa.gds` writes build/gds/csa.gds and build/lef/csa.lef. lef/csa.lef is committed, and signoff's rebuilt check holds it to the built one.
+
+![Floorplan of the CSA](csa/floorplan.png)
+
+`make doc/csa/floorplan.png` draws the picture from the GDS with cells/csa_floorplan.py, which runs under KLayout's Python module (`PYTHON_EXE`).
+
+| Band, from the bottom | Blocks, from the left | Why |
+|---|---|---|
+| NMOS | M3, the vcn diode and the two vcn stack devices | they have no taps of their own, and the outer p-tap ring below and the mirror's rail taps above keep them within reach of a tap |
+| NMOS | the load mirror, 108 units of 4/8 um in 3 rows | one common-centroid array with its end dummies and a tap under every rail |
+| Channel | 17 metal3 tracks, one a net, `in` at the top and `out` at the bottom | every net crosses the channel once, and `in` and `out` lie 15 tracks apart with vdd and vss between them |
+| PMOS | the MIM array, M1 and M2 with Mf in an n-tap ring on vdd inside a p-tap ring on vss, the level shift in a well on vcp_reference, the follower in a well on vcp, and the stack diodes in a ring on vdd | Cf, M1's gate and Mf's source sit together at the left end, where `in` stays short |
+| PMOS | the stack tops, the replica and the bypass capacitors in one ring on vdd | the long 20 um devices and the gate-capacitor rows fill the width of the mirror |
+
+The input pair is drawn with a tap under its source rail, so M1's well has a tie of its own besides its ring. Wells on different nets stand 2.66 um apart from ring to ring, 2.0 um from well to well. Each bus of a primitive joins its net through a metal2 stub to that net's track. A stub may cross the buses of other primitives, where each crossing adds a few attofarads, but no stub runs under the MIM array.
+
+### Extraction for the sign-off
+
+Magic extracts every finger as a device of its own, 369 devices against 25 in the schematic, and a step run then took 65.8 s at tt and 64.5 s at ss_cold_3v0 in `signoff sim` at commit b613d47. `make extracted` therefore extracts the layout flat in Magic with cells/csa_extract.tcl, and checks/merge_fingers.tcl joins identical parallel fingers into one device with their count as mult and m, as the schematic's devices have. The result, build/extraction/csa_merged.spice, has 36 devices and keeps every wiring capacitance, and signoff/csa.toml signs the CSA off on it with the `extracted` key. tests/merged_extracted.test steps both netlists at tt. In `bash .ci/run` at commit 7578aa0 every figure of the step lay within 0.0073 % of the per-finger netlist, and the step took 6.3 s against 69.0 s.
+
+### Area and wiring
+
+signoff gives csa.area_um2 = 38,116 um2, against the 20,000 um2 of the area stretch row, and the LEF is 377.49 by 100.48 um. tests/wiring_extracted.test sums the extraction's wiring capacitance on each net, which the schematic lacks, and steps both netlists at tt.
+
+| Node | Wiring on the extracted netlist |
+|---|---|
+| `in` | 35.87 fF |
+| `out` | 59.98 fF |
+| M4's drain | 271.81 fF |
+| vcp | 143.34 fF |
+
+cf_eff_ff reads 27.8914 fF on the extracted netlist and 25.1125 fF on the schematic, 2.7789 fF apart, against 2.7741 fF of wiring between `in` and `out`. The sizing centred Cf for 0.5 fF of such wiring.
+
+### Results after extraction
+
+Made by `signoff run signoff/csa.toml` at commit 7578aa0, every bench on the merged extraction.
+
+| Row | Limit | Worst after extraction | Where | Status |
+|---|---|---|---|---|
+| charge_gain | 32 to 48 mV/fC | 30.30 mV/fC, and 42.65 at the other end | ss_hot | missed at the high-capacitor corners, 9 of 48 values |
+| settling | 150 ns | 633.7 ns, and 387.8 ns at best | ss_cold_3v0_low | missed at every corner |
+| static_error | 0.5 % | 0.331 % | ff_hot_3v6 | met |
+| phase_margin | 60 degrees | 78.70 degrees | ss_cold | met |
+| supply_current | 12 uA | 11.585 uA | ss_hot | met |
+| enc | 200 e | 42.94 e | ss_hot | met |
+| feedback_resistance | 2 GOhm | 7.09 GOhm | ss_cold | met |
+| startup | 10 mV | 2.65 mV | ss_hot | met |
+| charge_gain_mc | 32 to 48 mV/fC | 35.73 to 35.95 mV/fC | samples 23 and others | met |
+| settling_mc | 150 ns | 505.9 ns, and 498.5 ns at best | sample 26 | missed on every sample |
+| static_error_mc | 0.5 % | 0.214 % | sample 11 | met |
+| phase_margin_mc | 60 degrees | 80.26 degrees | sample 15 | met |
+| supply_current_mc | 12 uA | 11.854 uA | sample 24 | met |
+| enc_mc | 200 e | 39.97 e | sample 26 | met |
+| feedback_resistance_mc | 2 GOhm | 6.06 GOhm | sample 24 | met |
+
+The charge gain misses because Cf is not re-centred for the 2.78 fF of wiring. The settling miss is not isolated yet. In a scratch transient of the per-finger netlist at tt, kept outside the repository, `in` still moved from 0.37 mV to 0.15 mV between 300 ns and 1.5 us after a 25 fC charge, and the output followed it by about 2 mV. The pex netlist of `signoff run signoff/csa.toml --only drc,lvs,pex,lef,rebuilt` at commit b613d47 puts 7.44 fF of wiring between `in` and vcp, where M1's gate bus lies beside M2's, and 90.6 fF between M4's drain and vfb, where the mirror's buses lie side by side. Both rows stay pending with their figures.
+
 ## Building and checking
 
 | Command | What it does |
 |---|---|
 | `make build/netlist/csa.spice` | checks design/csa_sizes.tcl with xschem/csa_values.tcl, then netlists the schematic |
 | `make margins` | runs the operating point at the 14 corners and writes build/csa/margins.csv and build/csa/levels.csv |
+| `make build/gds/csa.gds` | draws the CSA's layout with cells/csa.tcl and writes its GDS and LEF |
+| `make extracted` | extracts the layout in Magic and merges its parallel fingers into build/extraction/csa_merged.spice |
+| `signoff sim signoff/csa.toml step` | the charge step on the merged extraction, and so every bench without `--schematic` |
 | `signoff sim signoff/csa.toml supply --schematic` | supply current and Rf at the 14 corners and on the 30 mismatch samples |
 | `signoff sim signoff/csa.toml startup --schematic` | the start-up bench at the 14 corners |
 | `signoff sim signoff/csa.toml step --schematic` | the charge step at the 14 corners, the two crossings of finding S1 and the 30 mismatch samples |
@@ -342,15 +404,19 @@ The hand ENC takes the white density 4kT gamma/gm with gamma = 2/3 and gm from t
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, after which `make build/netlist/csa.spice` netlists the schematic again.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, after which `make` builds again what the patch touches: the schematic netlist and the merged extraction for a patch of the sizes, the layout and the merged extraction for a patch of cells/csa.tcl. The results are from `signoff run signoff/csa.toml` at commit 7578aa0, on the merged extraction.
 
-| Fault | Patch | Row | Result in the clean clone's sign-off |
+| Fault | Patch | Check | Result |
 |---|---|---|---|
-| half_cf | one Cf unit instead of two | charge_gain | open. The row fails without the fault too, so signoff cannot count a catch. With the fault the gain reads 63.5 to 96.7 mV/fC over the 16 corners. |
-| half_cf_mismatch | the same patch | charge_gain_mc | caught, 77.60 to 80.10 mV/fC on the 30 samples |
-| short_input | M2 from 4 um to 0.5 um, the stacked pair at the kit's minimum L | static_error | caught, 0.41 to 1.10 % over the 16 corners, over 0.5 % at all but ss_cold and ss_cold_3v0 |
+| half_cf | one Cf unit instead of two | spec:charge_gain | open. The row fails without the fault too, so signoff cannot count a catch. |
+| half_cf_mismatch | the same patch | spec:charge_gain_mc | caught, 66.37 to 67.13 mV/fC on the 30 samples |
+| short_input | M2 from 4 um to 0.5 um, the stacked pair at the kit's minimum L | spec:static_error | caught, 0.476 to 1.230 %, over 0.5 % at 43 of 48 values |
+| open_cascode_bias_lvs | the stub from M3's gate bus to the vcn track left out | lvs | caught, the layout has 19 nets against the schematic's 18, with vcn split |
+| open_cascode_bias_gain | the same patch | checks/gain_check.tcl | caught, -0.99 mV/fC at tt |
 
-short_input was tried at all 14 corners of the specification before its entry was written. M1 is at 0.5 um already, so the patch changes M2 alone, and the static error rises above the limit at 12 of the 14 corners. With half_cf the 25 fC step runs `out` into the load's headroom at most corners, so its 25 fC gain and static error show the clipping as well.
+open_cascode_bias_gain runs as a command, because signoff's spec check refuses a project extraction that no longer matches the schematic, and the cut stub makes it so. checks/gain_check.tcl steps the merged extraction at tt with benches/step.sp and the post script, and fails when any gain leaves the charge_gain row's window, which it reads from the specification. tests/gain_check.test holds gains just inside and just past both limits in both orders, a garbled gain, a missing row and a missing netlist.
+
+short_input was tried at all 14 corners of the specification on the schematic before its entry was written. M1 is at 0.5 um already, so the patch changes M2 alone. With half_cf the 25 fC step runs `out` into the load's headroom, so its 25 fC gain and static error show the clipping as well.
 
 ## Simulator options and rshunt
 
@@ -360,7 +426,7 @@ tests/rshunt.test runs the operating point at tt with and without rshunt. Out mi
 
 ## What is not done yet
 
-The layout is not drawn yet, so every row is held against the schematic and stays pending for the layout, the phase margin and noise rows among them. The corner crossing study is not written beyond the two S1 crossings. The gm-C shaper, the Verilog-A model and the datasheet are not written yet.
+The charge gain and the settling rows miss after extraction and stay pending, as section Layout says. The layout check of the rings and dummies is not written yet. The corner crossing study is not written beyond the two S1 crossings. The gm-C shaper, the Verilog-A model and the datasheet are not written yet.
 
 ## Run time
 

@@ -141,7 +141,7 @@ The charge step of the drawn schematic and the CSA's cells drawn with the librar
      - Re-simulating the per-finger extracted netlist overruns the sign-off budget.
      - high
      - One transient a charge, one held staircase, and the extracted step run timed before the bench is fixed.
-     - Built for the sign-off. A step run on Magic's per-finger netlist of 369 devices took 65.8 s at tt and 64.5 s at ss_cold_3v0 at commit b613d47. The sign-off runs on Magic's extraction with identical parallel fingers merged, 36 devices (checks/merge_fingers.tcl, signoff's extracted key), whose step at tt lies within 0.0073 % of the per-finger netlist's in every figure and took 6.3 s against 69.0 s (tests/merged_extracted.test). The whole signoff run took about 4 minutes (doc/csa.md).
+     - Built for the sign-off. A step run on Magic's per-finger netlist of 369 devices took 65.8 s at tt and 64.5 s at ss_cold_3v0 at commit b613d47. The sign-off runs on Magic's extraction with identical parallel fingers merged, 36 devices (checks/merge_fingers.tcl, signoff's extracted key), whose step at tt lies within 0.0073 % of the per-finger netlist's in every figure and took 5.3 s against 58.5 s (tests/merged_extracted.test in `bash .ci/run` at commit a6786c0). The spec check took 162 s and the faults 185 s of that run (doc/csa.md).
    * - L4
      - No primitive ties a well to a net other than vdd.
      - medium

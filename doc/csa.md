@@ -93,11 +93,11 @@ The input pair is drawn with a tap under its source rail, so M1's well has a tie
 
 ### Extraction for the sign-off
 
-Magic extracts every finger as a device of its own, 369 devices against 25 in the schematic, and a step run then took 65.8 s at tt and 64.5 s at ss_cold_3v0 in `signoff sim` at commit b613d47. `make extracted` therefore extracts the layout flat in Magic with cells/csa_extract.tcl, and checks/merge_fingers.tcl joins identical parallel fingers into one device with their count as mult and m, as the schematic's devices have. The result, build/extraction/csa_merged.spice, has 36 devices and keeps every wiring capacitance, and signoff/csa.toml signs the CSA off on it with the `extracted` key. tests/merged_extracted.test steps both netlists at tt. In `bash .ci/run` at commit 7578aa0 every figure of the step lay within 0.0073 % of the per-finger netlist, and the step took 6.3 s against 69.0 s.
+Magic extracts every finger as a device of its own, 369 devices against 25 in the schematic, and a step run then took 65.8 s at tt and 64.5 s at ss_cold_3v0 in `signoff sim` at commit b613d47. `make extracted` therefore extracts the layout flat in Magic with cells/csa_extract.tcl, and checks/merge_fingers.tcl joins identical parallel fingers into one device with their count as mult and m, as the schematic's devices have. The result, build/extraction/csa_merged.spice, has 36 devices and keeps every wiring capacitance, and signoff/csa.toml signs the CSA off on it with the `extracted` key. tests/merged_extracted.test steps both netlists at tt. In `bash .ci/run` on a clean clone of commit a6786c0 every figure of the step lay within 0.0073 % of the per-finger netlist's, and the step took 5.3 s against 58.5 s.
 
 ### Area and wiring
 
-signoff gives csa.area_um2 = 38,116 um2, against the 20,000 um2 of the area stretch row, and the LEF is 377.49 by 100.48 um. tests/wiring_extracted.test sums the extraction's wiring capacitance on each net, which the schematic lacks, and steps both netlists at tt.
+signoff gives csa.area_um2 = 38,116 um2, against the 20,000 um2 of the area stretch row, and the LEF is 377.49 by 100.48 um. tests/wiring_extracted.test sums the extraction's wiring capacitance on each net, which the schematic lacks, and steps both netlists at tt. Its run in the same `bash .ci/run` gave these figures.
 
 | Node | Wiring on the extracted netlist |
 |---|---|
@@ -110,7 +110,7 @@ cf_eff_ff reads 27.8914 fF on the extracted netlist and 25.1125 fF on the schema
 
 ### Results after extraction
 
-Made by `signoff run signoff/csa.toml` at commit 7578aa0, every bench on the merged extraction.
+Made by `signoff run signoff/csa.toml` at commit 7578aa0, every bench on the merged extraction. The run at a6786c0 gave the same figures.
 
 | Row | Limit | Worst after extraction | Where | Status |
 |---|---|---|---|---|
@@ -122,7 +122,7 @@ Made by `signoff run signoff/csa.toml` at commit 7578aa0, every bench on the mer
 | enc | 200 e | 42.94 e | ss_hot | met |
 | feedback_resistance | 2 GOhm | 7.09 GOhm | ss_cold | met |
 | startup | 10 mV | 2.65 mV | ss_hot | met |
-| charge_gain_mc | 32 to 48 mV/fC | 35.73 to 35.95 mV/fC | samples 23 and others | met |
+| charge_gain_mc | 32 to 48 mV/fC | 35.73 to 35.95 mV/fC | samples 23 and 2 | met |
 | settling_mc | 150 ns | 505.9 ns, and 498.5 ns at best | sample 26 | missed on every sample |
 | static_error_mc | 0.5 % | 0.214 % | sample 11 | met |
 | phase_margin_mc | 60 degrees | 80.26 degrees | sample 15 | met |
@@ -404,7 +404,7 @@ The hand ENC takes the white density 4kT gamma/gm with gamma = 2/3 and gm from t
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, after which `make` builds again what the patch touches: the schematic netlist and the merged extraction for a patch of the sizes, the layout and the merged extraction for a patch of cells/csa.tcl. The results are from `signoff run signoff/csa.toml` at commit 7578aa0, on the merged extraction.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, after which `make` builds again what the patch touches: the schematic netlist and the merged extraction for a patch of the sizes, the layout and the merged extraction for a patch of cells/csa.tcl. The results are from `signoff run signoff/csa.toml` at commit 7578aa0, on the merged extraction, and the run at a6786c0 caught the same four.
 
 | Fault | Patch | Check | Result |
 |---|---|---|---|
@@ -430,6 +430,6 @@ The charge gain and the settling rows miss after extraction and stay pending, as
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit 9f18de9, with an empty HOME and limited to two cores with taskset, took 7 min 5 s and ended with SIGNOFF OPEN and 695 passed, 12 failed (12 listed misses). The spec check took 119 s and the faults 114 s of it. The transient noise check took about a minute, 56.4 s of it in its 1 ms transient.
+`bash .ci/run` on a clean clone of commit a6786c0, with an empty HOME and limited to two cores with taskset, took 10 min 30 s and ended with SIGNOFF OPEN and 857 passed, 12 failed (12 listed misses). Every bench ran on the merged extraction. The spec check took 162 s and the faults 185 s of it, and drc, lvs and pex about 10 s each. `make` alone took 43 s in another clean clone of the same commit on two cores. At commit 9f18de9, before the layout, the run took 7 min 5 s, with 119 s of spec check and 114 s of faults on the schematic. The transient noise check takes about a minute, most of it in its 1 ms transient.
 
 One step run takes 3.6 s on the schematic at tt in tests/step_csa.test. A scratch copy of the schematic netlist with every finger as its own device, 321 devices in all and without wiring, was written outside the repository to time the bench as the extracted netlist will run it (design review L3). At ss_cold_3v0 on one core it took 45.4 s against 3.4 s for the schematic. In a run of that copy at a reltol of 1e-4 with ngspice's timer between analyses, the 25 fC transient took 43 % of the analysis time, the five other transients 48 %, the staircase 7 % and the DC sweeps 2 %.

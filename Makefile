@@ -24,7 +24,7 @@ SIZING := $(BUILD)/sizing/csa_sizes.tcl $(BUILD)/sizing/predictions.csv $(BUILD)
 GMID_PLOTS := efficiency gain frequency
 GUIDE_PLOTS := $(foreach device,$(GMID_DEVICES),$(GMID_PLOTS:%=doc/sizing/$(device)_tt_%.png))
 
-.PHONY: all layouts netlists extracted tables plots sizing test trnoise test-extracted check clean
+.PHONY: all layouts netlists extracted tables plots sizing test trnoise check-layout test-extracted check clean
 all: layouts netlists extracted tables sizing core-check margins
 
 include mk/xschem.mk
@@ -105,7 +105,11 @@ test: all
 trnoise: $(XSCHEM_NETLIST_DIR)/csa.spice
 	tclsh checks/trnoise.tcl
 
-check: test trnoise
+# Check the rings around M1 and the load mirror's end dummies in the drawn CSA
+check-layout: $(BUILD)/gds/csa.gds
+	tclsh checks/layout_check.tcl $(BUILD)/gds/csa.gds
+
+check: test trnoise check-layout
 	signoff run signoff/csa.toml
 	$(MAKE) --no-print-directory test-extracted
 

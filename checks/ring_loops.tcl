@@ -31,20 +31,23 @@ proc ring_rects {path layers} {
     return $rects
 }
 
-# Count the holes that the rectangles enclose
+# Label the free regions that the rectangles leave
+# Compress the coordinates, with a free margin all round and a cell for each point, and flood the free cells
+# through corners too, so that shapes touching only at a corner do not close a loop. Return the count of free
+# regions, the outside one included, and each point's region, 0 for the outside or covered where a shape holds it.
 
-proc ring_count {rects} {
-    if {[llength $rects] == 0} {
-        return 0
-    }
-
-    # Compress the coordinates, with a free margin all round
+proc ring_regions {rects {points {}}} {
     set xs {}
     set ys {}
     foreach rect $rects {
         lassign $rect x1 y1 x2 y2
         lappend xs $x1 $x2
         lappend ys $y1 $y2
+    }
+    foreach point $points {
+        lassign $point x y
+        lappend xs $x [expr {$x + 1}]
+        lappend ys $y [expr {$y + 1}]
     }
     set xs [lsort -integer -unique $xs]
     set ys [lsort -integer -unique $ys]
@@ -67,13 +70,12 @@ proc ring_count {rects} {
         }
     }
 
-    # Flood the free cells, through corners too, so that shapes touching only at a corner do not close a loop
+    # Flood each free region from its first cell, the outside first
     set regions 0
     for {set i 0} {$i < $columns} {incr i} {
         for {set j 0} {$j < $rows} {incr j} {
             if {[info exists covered($i,$j)] || [info exists seen($i,$j)]} continue
-            incr regions
-            set seen($i,$j) 1
+            set seen($i,$j) $regions
             set stack [list [list $i $j]]
             while {[llength $stack]} {
                 lassign [lindex $stack end] a b
@@ -83,15 +85,32 @@ proc ring_count {rects} {
                     set q [expr {$b + $db}]
                     if {$p < 0 || $q < 0 || $p >= $columns || $q >= $rows} continue
                     if {[info exists covered($p,$q)] || [info exists seen($p,$q)]} continue
-                    set seen($p,$q) 1
+                    set seen($p,$q) $regions
                     lappend stack [list $p $q]
                 }
             }
+            incr regions
         }
     }
 
-    # Count every free region but the outside
-    return [expr {$regions - 1}]
+    # Give each point's region
+    set found {}
+    foreach point $points {
+        lassign $point x y
+        set i [lsearch -exact -integer -sorted $xs $x]
+        set j [lsearch -exact -integer -sorted $ys $y]
+        lappend found [expr {[info exists covered($i,$j)] ? "covered" : $seen($i,$j)}]
+    }
+    return [list $regions $found]
+}
+
+# Count the holes that the rectangles enclose
+
+proc ring_count {rects} {
+    if {[llength $rects] == 0} {
+        return 0
+    }
+    return [expr {[lindex [ring_regions $rects] 0] - 1}]
 }
 
 proc ring_loops {path layers} {

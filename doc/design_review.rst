@@ -31,7 +31,7 @@ The plan of the CSA was read for failures before design work began, and a second
      - A check for any closed tap ring around M1 passes when one of its two rings is removed, because the other still surrounds it.
      - medium
      - The layout check tests each ring by layer and net, the n-tap loop on vdd inside the well and the p-tap loop on vss outside it, and M1's well gets a tie of its own.
-     - Partly built. The ring loop count that the layout check will use is tested now (tests/layout_magic.test, a ring cut by one grid step reads as open). The layout check and the two no_guard_ring faults are not built yet (pending rows checks:layout_check and faults:no_guard_ring).
+     - Built. checks/layout_check.tcl finds M1 by its gate net in the flat extraction, and checks a closed n-tap loop on vdd inside M1's n-well and a closed p-tap loop on vss outside it, each on its own layers and net. The input pair keeps a tap under its source rail as the well's own tie. The faults no_guard_ring_n and no_guard_ring_p leave out one ring each and are caught by the check, as is missing_dummy. tests/layout_check.test fails an n-tap ring cut by one grid step on either side and a cut p-tap ring (doc/csa.md, section Layout check).
    * - R5
      - Mf carries picoamperes, so an rshunt of 1e12 ohm or the default gmin moves the quiescent output and the recovery slope.
      - medium

@@ -26,7 +26,7 @@ The kit must be under `$PDK_ROOT` (default /opt/pdk) as `$PDK` (default sky130A)
 You need two commands.
 
     make          # draws every layout, writes every netlist, LEF and gm/ID table into build/, sizes the CSA, checks its core and tabulates its margins
-    make check    # runs the unit tests and the transient noise check, then signoff run signoff/csa.toml
+    make check    # runs the unit tests, the transient noise check and the layout check, then signoff run signoff/csa.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. .ci/run installs what is missing, runs `make check`, prints signoff/pending and ends with the test runner's count.
 
@@ -149,7 +149,7 @@ sizing/gmid.tcl sweeps both thick-oxide devices at eight lengths and six corners
 
 ## CSA
 
-xschem/csa.sch is the CSA with its bias network, drawn from the library's symbols, and xschem/csa.sym its symbol with the ports vdd, vss, ibias, in and out. The schematic reads every size and unit count from design/csa_sizes.tcl through xschem/csa_values.tcl, and the netlist build stops with a message when that file is missing or garbled. benches/supply.sp prints the supply current and Mf's resistance, and benches/startup.sp ramps the supply. benches/step.sp steps the CSA at 1, 5, 10, 15, 20 and 25 fC and holds `out` in levels to read the feedback network's charge curve on the same instance, and its post script benches/step.tcl prints the gain, static error, settling time, nonlinearity and cf_eff_ff. checks/probe.tcl opens the loop at `out` with a Tian probe, holds Mf's DC path through a large inductor and prints the phase margin, the unity-gain frequency and the loop gain at 1 kHz. benches/noise.sp integrates the noise through an ideal CR-RC2 shaper of 1 us peaking and prints the ENC, and `make trnoise` runs checks/trnoise.tcl, which drives the same shaper with trnoise sources sized from .noise and compares the two RMS values at tt. signoff/csa.toml adds the corners ss_cold_3v0_low and ss_hot_low, the two crossings of design review finding S1, and plants the faults half_cf and short_input from tests/faults/. `make margins` runs checks/margins.tcl, which tabulates every device's saturation margin at the 14 corners in build/csa/margins.csv. cells/csa.tcl draws the CSA's layout from the primitives, and `make extracted` extracts it with cells/csa_extract.tcl and merges its identical parallel fingers with checks/merge_fingers.tcl into build/extraction/csa_merged.spice, on which signoff/csa.toml signs the CSA off. The faults open_cascode_bias_lvs and open_cascode_bias_gain cut M3's gate from vcn in the layout, and checks/gain_check.tcl steps the cut extraction for the second. doc/csa.md is the guide, with the figures.
+xschem/csa.sch is the CSA with its bias network, drawn from the library's symbols, and xschem/csa.sym its symbol with the ports vdd, vss, ibias, in and out. The schematic reads every size and unit count from design/csa_sizes.tcl through xschem/csa_values.tcl, and the netlist build stops with a message when that file is missing or garbled. benches/supply.sp prints the supply current and Mf's resistance, and benches/startup.sp ramps the supply. benches/step.sp steps the CSA at 1, 5, 10, 15, 20 and 25 fC and holds `out` in levels to read the feedback network's charge curve on the same instance, and its post script benches/step.tcl prints the gain, static error, settling time, nonlinearity and cf_eff_ff. checks/probe.tcl opens the loop at `out` with a Tian probe, holds Mf's DC path through a large inductor and prints the phase margin, the unity-gain frequency and the loop gain at 1 kHz. benches/noise.sp integrates the noise through an ideal CR-RC2 shaper of 1 us peaking and prints the ENC, and `make trnoise` runs checks/trnoise.tcl, which drives the same shaper with trnoise sources sized from .noise and compares the two RMS values at tt. signoff/csa.toml adds the corners ss_cold_3v0_low and ss_hot_low, the two crossings of design review finding S1, and plants the faults half_cf and short_input from tests/faults/. `make margins` runs checks/margins.tcl, which tabulates every device's saturation margin at the 14 corners in build/csa/margins.csv. cells/csa.tcl draws the CSA's layout from the primitives, and `make extracted` extracts it with cells/csa_extract.tcl and merges its identical parallel fingers with checks/merge_fingers.tcl into build/extraction/csa_merged.spice, on which signoff/csa.toml signs the CSA off. The faults open_cascode_bias_lvs and open_cascode_bias_gain cut M3's gate from vcn in the layout, and checks/gain_check.tcl steps the cut extraction for the second. `make check-layout` runs checks/layout_check.tcl, which checks the n-tap and p-tap rings around M1 and the load mirror's end dummies in the drawn GDS, and which the faults no_guard_ring_n, no_guard_ring_p and missing_dummy use. doc/csa.md is the guide, with the figures.
 
 ## Tests
 
@@ -194,6 +194,6 @@ tests/probe.test holds the loop probe to a two-pole network of ideal elements wh
 
 tests/well.test checks the ring's net, its refusals and the cell names, and tests/well_magic.test extracts a ring on sb, shows two wells one grid step inside 2.0 um failing nwell.8 and clean at 2.0 um, and extracts tc_well with device a's body on vdd and device b's on sb. tests/buses.test refuses each bad bus order of the transistor and the mirror. tests/buses_magic.test draws Mf, M3 and the load mirror in their default orders and in the orders of doc/csa.md, extracts both in Magic and finds the coupling between the named buses at least halved, and finds the same devices in both orders. tests/gatecap.test refuses each gate-capacitor parameter just past its limit and garbled, and netlists both schematics from tests/cases/gatecap/both.sch to read their junction terms in ngspice. tests/gatecap_magic.test extracts capacitors of both polarities in one to three rows, finds each device's drain, source and body on b and its gate on g, and finds ringed capacitors of both polarities in one to four rows clean under Magic's full rules. It also rings a PMOS row by its rail rather than its well and sees diff/tap.20 and diff/tap.11 fail.
 
-tests/merge_fingers.test merges hand-made fingers, dummies and MIM units from tests/cases/merge and refuses garbled, unknown and continued device lines. tests/gain_check.test holds the gain check's window just inside and just past both limits. tests/merged_extracted.test steps the merged and the per-finger extraction at tt and holds every figure within 0.2 %, and tests/wiring_extracted.test compares cf_eff_ff of the extraction and the schematic with the wiring between `in` and `out`.
+tests/layout_check.test draws small layouts with cut rings, missing or misconnected dummies and a wrongly named input, and holds each failure of the layout check. tests/merge_fingers.test merges hand-made fingers, dummies and MIM units from tests/cases/merge and refuses garbled, unknown and continued device lines. tests/gain_check.test holds the gain check's window just inside and just past both limits. tests/merged_extracted.test steps the merged and the per-finger extraction at tt and holds every figure within 0.2 %, and tests/wiring_extracted.test compares cf_eff_ff of the extraction and the schematic with the wiring between `in` and `out`.
 
 tests/margins.test covers checks/margins.tcl, its readers and the role of every device in the CSA netlist. tests/csa_bias.test compares the margins and Rf that sizing/size_csa.tcl predicts at tt from the gm/ID tables with the simulated ones, within 20 %. tests/csa_netlist.test builds the CSA netlist from a missing and from garbled sizes files and checks that the build stops with a message and leaves no netlist.

@@ -91,6 +91,19 @@ cells/csa.tcl draws the whole CSA from the library's primitives at the sizes of 
 
 The input pair is drawn with a tap under its source rail, so M1's well has a tie of its own besides its ring. Wells on different nets stand 2.66 um apart from ring to ring, 2.0 um from well to well. Each bus of a primitive joins its net through a metal2 stub to that net's track. A stub may cross the buses of other primitives, where each crossing adds a few attofarads, but no stub runs under the MIM array.
 
+### Layout check
+
+`make check-layout` runs checks/layout_check.tcl on build/gds/csa.gds, and `make check` runs it before the sign-off. The check reads the GDS flat in Magic, extracts it, and checks what LVS and extraction cannot see, because a missing ring changes no net and LVS drops dummies.
+
+| Step | What the check does |
+|---|---|
+| Input device | finds the PMOS fingers whose gate is on `in`, and the n-well that holds them |
+| n-tap ring | requires the n-tap and its contacts that meet that well to close a loop around the input device, and the loop to be on vdd, as Magic's getnode names it at one of its taps |
+| p-tap ring | requires the p-tap and its contacts within 10 um of that well, and outside it, to close a loop around the whole well, on vss |
+| Mirror rows | takes the rows of the NMOS whose gates are on `ibias`, and requires each row to end on both sides in a device whose four nets are all vss |
+
+A loop counts as closed when no path of free cells, corners included, leads from outside the taps to the points it must hold. The check prints each ring and row with its coordinates, and exits with a message that names the ring or row that fails. A missing layout, one that Magic cannot read or that holds no cell csa, a missing input device or mirror, and an extraction line it cannot read make it fail. tests/layout_check.test draws small layouts in Magic from tests/cases/layout_check/draw.tcl and holds an n-tap ring cut by one grid step on its left and on its right, a cut p-tap ring, a mirror row without its left dummy and one without its right dummy, a dummy whose gate is on another net, an input device with its gate on another net, and a missing and a garbled layout. Each fails with its message, and the layout with both rings and both dummies passes.
+
 ### Extraction for the sign-off
 
 Magic extracts every finger as a device of its own, 369 devices against 25 in the schematic, and a step run then took 65.8 s at tt and 64.5 s at ss_cold_3v0 in `signoff sim` at commit b613d47. `make extracted` therefore extracts the layout flat in Magic with cells/csa_extract.tcl, and checks/merge_fingers.tcl joins identical parallel fingers into one device with their count as mult and m, as the schematic's devices have. The result, build/extraction/csa_merged.spice, has 36 devices and keeps every wiring capacitance, and signoff/csa.toml signs the CSA off on it with the `extracted` key. tests/merged_extracted.test steps both netlists at tt. In `bash .ci/run` on a clean clone of commit a6786c0 every figure of the step lay within 0.0073 % of the per-finger netlist's, and the step took 5.3 s against 58.5 s.
@@ -413,6 +426,9 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | short_input | M2 from 4 um to 0.5 um, the stacked pair at the kit's minimum L | spec:static_error | caught, 0.476 to 1.230 %, over 0.5 % at 43 of 48 values |
 | open_cascode_bias_lvs | the stub from M3's gate bus to the vcn track left out | lvs | caught, the layout has 19 nets against the schematic's 18, with vcn split |
 | open_cascode_bias_gain | the same patch | checks/gain_check.tcl | caught, -0.99 mV/fC at tt |
+| no_guard_ring_n | the n-tap ring around M1, M2 and Mf left out | checks/layout_check.tcl | caught, the n-tap ring is open or missing |
+| no_guard_ring_p | the p-tap ring around their well left out | checks/layout_check.tcl | caught, the p-tap ring is open or missing |
+| missing_dummy | the left end dummy of every row of a mirror of odd-finger units left out | checks/layout_check.tcl | caught, the first row ends on its left in a unit |
 
 open_cascode_bias_gain runs as a command, because signoff's spec check refuses a project extraction that no longer matches the schematic, and the cut stub makes it so. checks/gain_check.tcl steps the merged extraction at tt with benches/step.sp and the post script, and fails when any gain leaves the charge_gain row's window, which it reads from the specification. tests/gain_check.test holds gains just inside and just past both limits in both orders, a garbled gain, a missing row and a missing netlist.
 
@@ -426,7 +442,7 @@ tests/rshunt.test runs the operating point at tt with and without rshunt. Out mi
 
 ## What is not done yet
 
-The charge gain and the settling rows miss after extraction and stay pending, as section Layout says. The layout check of the rings and dummies is not written yet. The corner crossing study is not written beyond the two S1 crossings. The gm-C shaper, the Verilog-A model and the datasheet are not written yet.
+The charge gain and the settling rows miss after extraction and stay pending, as section Layout says. The corner crossing study is not written beyond the two S1 crossings. The gm-C shaper, the Verilog-A model and the datasheet are not written yet.
 
 ## Run time
 

@@ -78,7 +78,7 @@ test layout-garbled {a layout that is not a GDS fails} -body {
     list $status [string match "layout_check: *" $message]
 } -result {1 1}
 test extraction-garbled {a device line that cannot be read fails} -body {
-    refused {layout_check::devices [file join $cases garbled.ext]} "layout_check: cannot read line 2 of *"
+    refused {layout_check::devices [file join $cases garbled_extraction.txt]} "layout_check: cannot read line 2 of *"
 } -result refused
 test encloses-both-orders {a loop encloses a point inside and not one outside, in either order} -body {
     set ring {{0 0 10 2} {0 8 10 10} {0 0 2 10} {8 0 10 10}}

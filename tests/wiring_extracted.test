@@ -84,4 +84,39 @@ test wiring-in-out {the extraction's cf_eff_ff exceeds the schematic's by the wi
     expr {abs($difference / $coupling - 1) <= 0.02}
 } -result 1
 
+# Settling with and without the wiring on the mirror's gate
+# Step the merged extraction once as it is and once with every wiring capacitor on ibias left out, to show where the settling miss comes from.
+proc settle {name netlist} {
+    global folder options root
+    spice_run [file join $folder $name] [tt_deck "CSA step on the $name" $options $netlist [text_of [file join $root benches step.sp] settle]]
+    foreach entry [dict get [step::figures [file join $folder $name]] figures] {
+        lassign $entry figure value
+        if {$figure eq "settle_ns"} {
+            return $value
+        }
+    }
+    error "wiring: the post script gave no settle_ns for the $name"
+}
+test wiring-mirror-gate {the wiring on ibias, the mirror's gate, turns a settling under 150 ns into one over it} -body {
+    set quiet [file join $folder without_ibias.spice]
+    set kept {}
+    set dropped 0.0
+    foreach line [split [text_of $merged wiring] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match C* $line] && "ibias" in [lrange $words 1 2]} {
+            continue
+        }
+        lappend kept $line
+    }
+    grove::write_whole $quiet [join $kept \n]
+    set as_drawn [settle extraction $merged]
+    set without [settle "extraction without the wiring on ibias" $quiet]
+    puts [format "wiring: settle_ns %.1f with the wiring on ibias and %.1f without its %.2f fF to other nets" $as_drawn $without \
+        [expr {[dict get $nets ibias] - [dict get $pairs {ibias vss}]}]]
+    foreach other {out} {
+        puts [format "wiring: ibias couples to %s by %.3f fF" $other [dict get $pairs [lsort [list ibias $other]]]]
+    }
+    list [expr {$as_drawn > 150}] [expr {$without < 150}]
+} -result {1 1}
+
 cleanupTests

@@ -194,6 +194,6 @@ tests/probe.test holds the loop probe to a two-pole network of ideal elements wh
 
 tests/well.test checks the ring's net, its refusals and the cell names, and tests/well_magic.test extracts a ring on sb, shows two wells one grid step inside 2.0 um failing nwell.8 and clean at 2.0 um, and extracts tc_well with device a's body on vdd and device b's on sb. tests/buses.test refuses each bad bus order of the transistor and the mirror. tests/buses_magic.test draws Mf, M3 and the load mirror in their default orders and in the orders of doc/csa.md, extracts both in Magic and finds the coupling between the named buses at least halved, and finds the same devices in both orders. tests/gatecap.test refuses each gate-capacitor parameter just past its limit and garbled, and netlists both schematics from tests/cases/gatecap/both.sch to read their junction terms in ngspice. tests/gatecap_magic.test extracts capacitors of both polarities in one to three rows, finds each device's drain, source and body on b and its gate on g, and finds ringed capacitors of both polarities in one to four rows clean under Magic's full rules. It also rings a PMOS row by its rail rather than its well and sees diff/tap.20 and diff/tap.11 fail.
 
-tests/layout_check.test draws small layouts with cut rings, missing or misconnected dummies and a wrongly named input, and holds each failure of the layout check. tests/merge_fingers.test merges hand-made fingers, dummies and MIM units from tests/cases/merge and refuses garbled, unknown and continued device lines. tests/gain_check.test holds the gain check's window just inside and just past both limits. tests/merged_extracted.test steps the merged and the per-finger extraction at tt and holds every figure within 0.2 %, and tests/wiring_extracted.test compares cf_eff_ff of the extraction and the schematic with the wiring between `in` and `out`.
+tests/layout_check.test draws small layouts with cut rings, missing or misconnected dummies and a wrongly named input, and holds each failure of the layout check. tests/merge_fingers.test merges hand-made fingers, dummies and MIM units from tests/cases/merge and refuses garbled, unknown and continued device lines. tests/gain_check.test holds the gain check's window just inside and just past both limits. tests/merged_extracted.test steps the merged and the per-finger extraction at tt and holds every figure within 0.2 %, and tests/wiring_extracted.test compares cf_eff_ff of the extraction and the schematic with the wiring between `in` and `out`, and steps the extraction with and without the wiring on ibias, the mirror's gate.
 
 tests/margins.test covers checks/margins.tcl, its readers and the role of every device in the CSA netlist. tests/csa_bias.test compares the margins and Rf that sizing/size_csa.tcl predicts at tt from the gm/ID tables with the simulated ones, within 20 %. tests/csa_netlist.test builds the CSA netlist from a missing and from garbled sizes files and checks that the build stops with a message and leaves no netlist.

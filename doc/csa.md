@@ -102,7 +102,7 @@ The input pair is drawn with a tap under its source rail, so M1's well has a tie
 | p-tap ring | requires the p-tap and its contacts within 10 um of that well, and outside it, to close a loop around the whole well, on vss |
 | Mirror rows | takes the rows of the NMOS whose gates are on `ibias`, and requires each row to end on both sides in a device whose four nets are all vss |
 
-A loop counts as closed when no path of free cells, corners included, leads from outside the taps to the points it must hold. The check prints each ring and row with its coordinates, and exits with a message that names the ring or row that fails. A missing layout, one that Magic cannot read or that holds no cell csa, a missing input device or mirror, and an extraction line it cannot read make it fail. tests/layout_check.test draws small layouts in Magic from tests/cases/layout_check/draw.tcl and holds an n-tap ring cut by one grid step on its left and on its right, a cut p-tap ring, a mirror row without its left dummy and one without its right dummy, a dummy whose gate is on another net, an input device with its gate on another net, and a missing and a garbled layout. Each fails with its message, and the layout with both rings and both dummies passes.
+In `bash .ci/run` on a clean clone of commit c3882d9 the check found the input device's 10 fingers in the n-well from (21.82, 14.98) to (95.21, 25.65) um, the n-tap ring on vdd and the p-tap ring on vss around it, and three mirror rows of 36 units each with their dummies on vss at x = 0.89 and 329.45 um. A loop counts as closed when no path of free cells, corners included, leads from outside the taps to the points it must hold. The check prints each ring and row with its coordinates, and exits with a message that names the ring or row that fails. A missing layout, one that Magic cannot read or that holds no cell csa, a missing input device or mirror, and an extraction line it cannot read make it fail. tests/layout_check.test draws small layouts in Magic from tests/cases/layout_check/draw.tcl and holds an n-tap ring cut by one grid step on its left and on its right, a cut p-tap ring, a mirror row without its left dummy and one without its right dummy, a dummy whose gate is on another net, an input device with its gate on another net, and a missing and a garbled layout. Each fails with its message, and the layout with both rings and both dummies passes.
 
 ### Extraction for the sign-off
 
@@ -143,7 +143,7 @@ Made by `signoff run signoff/csa.toml` at commit 7578aa0, every bench on the mer
 | enc_mc | 200 e | 39.97 e | sample 26 | met |
 | feedback_resistance_mc | 2 GOhm | 6.06 GOhm | sample 24 | met |
 
-The charge gain misses because Cf is not re-centred for the 2.78 fF of wiring. The settling miss is not isolated yet. In a scratch transient of the per-finger netlist at tt, kept outside the repository, `in` still moved from 0.37 mV to 0.15 mV between 300 ns and 1.5 us after a 25 fC charge, and the output followed it by about 2 mV. The pex netlist of `signoff run signoff/csa.toml --only drc,lvs,pex,lef,rebuilt` at commit b613d47 puts 7.44 fF of wiring between `in` and vcp, where M1's gate bus lies beside M2's, and 90.6 fF between M4's drain and vfb, where the mirror's buses lie side by side. Both rows stay pending with their figures.
+The charge gain misses because Cf is not re-centred for the 2.78 fF of wiring. The settling miss comes from the wiring on ibias, the mirror's gate. tests/wiring_extracted.test steps the merged extraction at tt as it is, 501.8 ns, and with the 183.39 fF of wiring between ibias and other nets left out, 111.2 ns. Charge that the output's swing puts on ibias leaves only through the reference diode, over about a microsecond, and M4 and the bias sinks follow it. In scratch runs of the merged extraction outside the repository, ibias coupled to the output by 1.344 fF, to vcn by 33.37 fF and to M4's drain by 30.05 fF, and leaving out each of these alone gave 307, 477 and 483 ns, all three together 111 ns. The vcn track lies beside the ibias track in the channel, and M4's drain strips cross the mirror's gate bus. Both rows stay pending with their figures.
 
 ## Building and checking
 
@@ -417,7 +417,7 @@ The hand ENC takes the white density 4kT gamma/gm with gamma = 2/3 and gm from t
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, after which `make` builds again what the patch touches: the schematic netlist and the merged extraction for a patch of the sizes, the layout and the merged extraction for a patch of cells/csa.tcl. The results are from `signoff run signoff/csa.toml` at commit 7578aa0, on the merged extraction, and the run at a6786c0 caught the same four.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, after which `make` builds again what the patch touches: the schematic netlist and the merged extraction for a patch of the sizes, the layout and the merged extraction for a patch of cells/csa.tcl. The results are from `signoff run signoff/csa.toml` at commit 7578aa0, on the merged extraction, and the run at a6786c0 caught the same four. The three faults of the layout check were caught in `bash .ci/run` at commit c3882d9, with the other four.
 
 | Fault | Patch | Check | Result |
 |---|---|---|---|

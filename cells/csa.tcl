@@ -31,14 +31,6 @@ proc layout::put {label cell x y} {
     return $cell
 }
 
-# Box of a placed primitive's outline
-proc layout::box {label} {
-    variable placed
-    lassign [dict get $placed $label] cell x y
-    lassign [grove::outline_box $cell] x1 y1 x2 y2
-    return [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
-}
-
 # Span of one bus or the rail of a placed primitive, as left right and middle height
 proc layout::line {label net} {
     variable placed
@@ -144,13 +136,10 @@ proc layout::stub {net x y} {
 }
 
 # Connect a placed primitive's bus or rail to its net
-proc layout::connect {label line net {preferred ""}} {
+proc layout::connect {label line net} {
     variable tracks
     lassign [layout::line $label $line] left right y
-    if {$preferred eq ""} {
-        set preferred [expr {($left + $right) / 2}]
-    }
-    if {[catch {column $left $right $preferred [expr {min($y, [dict get $tracks $net])}] [expr {max($y, [dict get $tracks $net])}] $y} x]} {
+    if {[catch {column $left $right [expr {($left + $right) / 2}] [expr {min($y, [dict get $tracks $net])}] [expr {max($y, [dict get $tracks $net])}] $y} x]} {
         error "$x, for $label $line on $net"
     }
     stub $net $x $y
@@ -165,15 +154,12 @@ proc layout::connect_riser {label riser net} {
 }
 
 # Connect one side of a ring to its net
-proc layout::connect_ring {box side net {preferred ""}} {
+proc layout::connect_ring {box side net} {
     variable tracks
     lassign $box x1 y1 x2 y2
     set band [grove::ring_band 1]
     set y [expr {$side eq "bottom" ? $y1 + $band / 2 : $y2 - $band / 2}]
-    if {$preferred eq ""} {
-        set preferred [expr {($x1 + $x2) / 2}]
-    }
-    set x [column [expr {$x1 + $band}] [expr {$x2 - $band}] $preferred [expr {min($y, [dict get $tracks $net])}] [expr {max($y, [dict get $tracks $net])}] $y]
+    set x [column [expr {$x1 + $band}] [expr {$x2 - $band}] [expr {($x1 + $x2) / 2}] [expr {min($y, [dict get $tracks $net])}] [expr {max($y, [dict get $tracks $net])}] $y]
     stub $net $x $y
 }
 
@@ -269,7 +255,6 @@ foreach net $nets index [lsearch -all $nets *] {
 }
 set channel_top [expr {([llength $nets] + 1) * $layout::track_pitch}]
 set gap [grove::units 1.5]
-set ring_gap [grove::rule ring_clearance]
 set well_gap [grove::rule well_ring_gap]
 set band [grove::ring_band 1]
 

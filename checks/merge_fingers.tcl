@@ -34,7 +34,6 @@ proc merge::device {line} {
     set words [regexp -all -inline {\S+} $line]
     set nodes {}
     set parameters {}
-    set model ""
     foreach word [lrange $words 1 end] {
         if {[string first = $word] >= 0} {
             lassign [split $word =] name value

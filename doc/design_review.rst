@@ -136,7 +136,7 @@ The charge step of the drawn schematic and the CSA's cells drawn with the librar
      - The drawn cells load out, in and M4's drain enough to use up the settling margin.
      - high
      - Bus orders keep the named nodes apart, and the extracted capacitances go into the sizing's settling budget.
-     - Partly built. The CSA's layout keeps M3's drain from its source and M4's drain from the mirror's gate bus with the bus orders of doc/csa.md. It still puts 271.81 fF of wiring on M4's drain, 143.34 fF on vcp, 7.44 fF between in and vcp and 90.6 fF between M4's drain and vfb, and settling reads 387.8 to 633.7 ns over the corners after extraction, against 137.6 ns at worst on the schematic. tests/wiring_extracted.test finds the cause on the mirror's gate: with the 183.39 fF of wiring between ibias and other nets left out, the extraction settles in 111.2 ns at tt against 501.8 ns. The rows stay pending. The settling budget of the sizing does not take the extracted capacitances yet.
+     - Partly built. The CSA's layout keeps M3's drain from its source and M4's drain from the mirror's gate bus with the bus orders of doc/csa.md. It still puts 271.81 fF of wiring on M4's drain, 143.34 fF on vcp, 7.44 fF between in and vcp and 90.6 fF between M4's drain and vfb, and settling reads 387.8 to 633.7 ns over the corners after extraction, against 137.6 ns at worst on the schematic. tests/wiring_extracted.test, in `bash .ci/run` at commit db99149, finds the cause on the mirror's gate: with the 183.39 fF of wiring between ibias and other nets left out, the extraction settles in 111.2 ns at tt against 501.8 ns. The rows stay pending. The settling budget of the sizing does not take the extracted capacitances yet.
    * - L3
      - Re-simulating the per-finger extracted netlist overruns the sign-off budget.
      - high

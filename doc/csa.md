@@ -143,7 +143,7 @@ Made by `signoff run signoff/csa.toml` at commit 7578aa0, every bench on the mer
 | enc_mc | 200 e | 39.97 e | sample 26 | met |
 | feedback_resistance_mc | 2 GOhm | 6.06 GOhm | sample 24 | met |
 
-The charge gain misses because Cf is not re-centred for the 2.78 fF of wiring. The settling miss comes from the wiring on ibias, the mirror's gate. tests/wiring_extracted.test steps the merged extraction at tt as it is, 501.8 ns, and with the 183.39 fF of wiring between ibias and other nets left out, 111.2 ns. Charge that the output's swing puts on ibias leaves only through the reference diode, over about a microsecond, and M4 and the bias sinks follow it. In scratch runs of the merged extraction outside the repository, ibias coupled to the output by 1.344 fF, to vcn by 33.37 fF and to M4's drain by 30.05 fF, and leaving out each of these alone gave 307, 477 and 483 ns, all three together 111 ns. The vcn track lies beside the ibias track in the channel, and M4's drain strips cross the mirror's gate bus. Both rows stay pending with their figures.
+The charge gain misses because Cf is not re-centred for the 2.78 fF of wiring. The settling miss comes from the wiring on ibias, the mirror's gate. In `bash .ci/run` on a clean clone of commit db99149, tests/wiring_extracted.test stepped the merged extraction at tt as it is, 501.8 ns, and with the 183.39 fF of wiring between ibias and other nets left out, 111.2 ns. Charge that the output's swing puts on ibias leaves only through the reference diode, over about a microsecond, and M4 and the bias sinks follow it. In scratch runs of the merged extraction outside the repository, ibias coupled to the output by 1.344 fF, to vcn by 33.37 fF and to M4's drain by 30.05 fF, and leaving out each of these alone gave 307, 477 and 483 ns, all three together 111 ns. The vcn track lies beside the ibias track in the channel, and M4's drain strips cross the mirror's gate bus. Both rows stay pending with their figures.
 
 ## Building and checking
 

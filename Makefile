@@ -10,6 +10,7 @@ BUILD := build
 export GROVE_BUILD := $(BUILD)
 
 CSA_SIZES ?= design/csa_sizes.tcl
+CSA_WIRING ?= design/csa_wiring.tcl
 CELLS := tc_ring_p tc_ring_n tc_mirror_n tc_mirror_p tc_diffpair tc_cascode tc_transistor tc_mimarray tc_well tc_gatecap
 LIBRARY := $(wildcard lib/*.tcl)
 
@@ -24,8 +25,8 @@ SIZING := $(BUILD)/sizing/csa_sizes.tcl $(BUILD)/sizing/predictions.csv $(BUILD)
 GMID_PLOTS := efficiency gain frequency
 GUIDE_PLOTS := $(foreach device,$(GMID_DEVICES),$(GMID_PLOTS:%=doc/sizing/$(device)_tt_%.png))
 
-.PHONY: all layouts netlists extracted tables plots sizing test trnoise check-layout test-extracted check clean
-all: layouts netlists extracted tables sizing core-check margins
+.PHONY: all layouts netlists extracted wiring tables plots sizing test trnoise check-layout test-extracted check clean
+all: layouts netlists extracted wiring tables sizing core-check margins
 
 include mk/xschem.mk
 include mk/sizing.mk
@@ -34,6 +35,8 @@ include mk/margins.mk
 layouts: $(GDS)
 
 extracted: $(BUILD)/extraction/csa_merged.spice
+
+wiring: $(BUILD)/wiring/csa_wiring.tcl
 
 # Draw one test cell, its GDS and LEF together
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/%.tcl $(LIBRARY)
@@ -56,6 +59,13 @@ $(BUILD)/extraction/csa_merged.spice: $(BUILD)/gds/csa.gds cells/csa_extract.tcl
 	@$(MAGIC) cells/csa_extract.tcl < /dev/null > $(BUILD)/magic/csa_extract.log 2>&1 || { tail -20 $(BUILD)/magic/csa_extract.log; exit 1; }
 	@grep -q "csa_extract: wrote" $(BUILD)/magic/csa_extract.log || { tail -20 $(BUILD)/magic/csa_extract.log; exit 1; }
 	tclsh checks/merge_fingers.tcl $(BUILD)/extraction/magic/csa.spice $@ csa "vdd vss ibias in out"
+
+# Measure the wiring of the extraction that the sizing takes as its input
+$(BUILD)/wiring/csa_wiring.tcl: $(BUILD)/extraction/csa_merged.spice $(XSCHEM_NETLIST_DIR)/csa.spice checks/wiring.tcl benches/step.sp benches/step.tcl
+	@mkdir -p $(BUILD)/wiring
+	@tclsh checks/wiring.tcl $(BUILD)/extraction/csa_merged.spice $(XSCHEM_NETLIST_DIR)/csa.spice $@ $(BUILD)/wiring > $(BUILD)/wiring/wiring.log 2>&1 \
+		|| { cat $(BUILD)/wiring/wiring.log; exit 1; }
+	@tail -1 $(BUILD)/wiring/wiring.log
 
 tables: $(GMID)
 
@@ -93,10 +103,10 @@ doc/csa/loop_tt.png: checks/probe.tcl benches/loop_plot.tcl signoff/csa.toml $(X
 sizing: $(SIZING)
 
 # Size the CSA core from the tables
-$(SIZING) &: sizing/size_csa.tcl sizing/models.tcl sizing/files.tcl signoff/csa.limits.toml $(GMID)
+$(SIZING) &: sizing/size_csa.tcl sizing/models.tcl sizing/files.tcl signoff/csa.limits.toml $(CSA_WIRING) $(GMID)
 	@mkdir -p $(BUILD)/sizing
 	@tclsh sizing/size_csa.tcl $(BUILD)/gmid $(BUILD)/sizing/csa_sizes.tcl $(BUILD)/sizing/predictions.csv \
-		signoff/csa.limits.toml
+		signoff/csa.limits.toml $(CSA_WIRING)
 
 test: all
 	tclsh tests/run.tcl

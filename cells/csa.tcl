@@ -182,12 +182,13 @@ proc layout::draw_tracks {{extend {}}} {
 }
 
 # Draw the primitives
-set cell(m1) [grove::cascode p [layout::size m1 W] [layout::size m1 L] [layout::size m1 fingers] [layout::size m1 mult] [layout::size m2 L] 1]
-set cell(m3) [grove::transistor n [layout::size m3 W] [layout::size m3 L] [layout::size m3 fingers] [layout::size m3 mult] {d g s}]
+# Keep in's bus off vcp, vfb's bus off out and M4's drain behind a vss shield, because charge on vcp, vfb and ibias comes back as a tail on out.
+set cell(m1) [grove::cascode p [layout::size m1 W] [layout::size m1 L] [layout::size m1 fingers] [layout::size m1 mult] [layout::size m2 L] 1 {g d m gc}]
+set cell(m3) [grove::transistor n [layout::size m3 W] [layout::size m3 L] [layout::size m3 fingers] [layout::size m3 mult] {d s g}]
 set cell(mirror) [grove::mirror n [layout::size m4 W] [layout::size m4 L] [layout::size m4 fingers] \
-    [list $csa::reference_units [layout::size m4 units] $csa::cascode_units $csa::replica_units] 3 {ref out2 out3 out1}]
+    [list $csa::reference_units [layout::size m4 units] $csa::cascode_units $csa::replica_units] 3 {ref out2 out3 vss out1}]
 set cell(cf) [grove::mimarray [layout::size cf W] [layout::size cf L] [layout::size cf fingers] [layout::size cf mult]]
-set cell(mf) [grove::transistor p [layout::size mf W] [layout::size mf L] [layout::size mf fingers] [layout::size mf mult] {s g d}]
+set cell(mf) [grove::transistor p [layout::size mf W] [layout::size mf L] [layout::size mf fingers] [layout::size mf mult] {g s d}]
 foreach {label device polarity} {
     vcp_top vcp_top p  vcp_diode vcp_diode p  level_shift level_shift p
     follower_top follower_top p  follower_cascode follower_cascode p  follower follower p
@@ -248,9 +249,12 @@ proc layout::around {args} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Plan the channel's tracks from the bottom, in at the top and out at the bottom with quiet nets between
-set nets {out vss load_source vcn_tail vcn_stack vcn ibias shift vfb replica vcn_copy follower_stack vcp_stack vcp_reference vcp vdd in}
+# Plan the channel's tracks from the bottom, ibias and vfb low under a vss track and in at the top
+# Keep ibias and vfb off the tracks that out's stubs from the PMOS band cross, because both nets recover over hundreds of nanoseconds.
+# Leave a free track on each side of out and below in, which takes about 4 fF off each of them.
+set nets {ibias vss vfb shift {} out {} load_source vcn_tail vcn_stack vcn replica vcn_copy follower_stack vcp_stack vcp vcp_reference vdd {} in}
 foreach net $nets index [lsearch -all $nets *] {
+    if {$net eq ""} continue
     dict set layout::tracks $net [expr {($index + 1) * $layout::track_pitch}]
 }
 set channel_top [expr {([llength $nets] + 1) * $layout::track_pitch}]
@@ -258,10 +262,11 @@ set gap [grove::units 1.5]
 set well_gap [grove::rule well_ring_gap]
 set band [grove::ring_band 1]
 
-# Place the load mirror under the channel and M3 and the vcn stack under the mirror
-set mirror_box [layout::row mirror 0 [expr {-$gap - [layout::height mirror]}] 0]
+# Place M3 and the vcn stack under the channel and the load mirror under them
+# Keep M3's stubs off the mirror, whose gate runs under every row.
 set nmos [list m3 vcn_diode vcn_middle vcn_bottom]
-set nmos_box [layout::row $nmos 0 [expr {[lindex $mirror_box 1] - $gap - [layout::height $nmos]}] $gap]
+set nmos_box [layout::row $nmos 0 [expr {-$gap - [layout::height $nmos]}] $gap]
+set mirror_box [layout::row mirror 0 [expr {[lindex $nmos_box 1] - $gap - [layout::height mirror]}] 0]
 puts "csa: placed the NMOS band"
 
 # Place cells in a row inside rings, the types from the inside out

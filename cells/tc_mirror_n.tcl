@@ -3,8 +3,8 @@
 source [file join [file dirname [info script]] .. lib mirror.tcl]
 source [file join [file dirname [info script]] .. lib guardring.tcl]
 
-# Draw the mirror with the load mirror's bus order, the reference nearest the devices and out1 outermost
-set mirror [grove::mirror n 4 8 1 {5 20 4 2} 3 {ref out2 out3 out1}]
+# Draw the mirror with the load mirror's bus order, the reference nearest the devices and out1 outermost behind a vss shield
+set mirror [grove::mirror n 4 8 1 {5 20 4 2} 3 {ref out2 out3 vss out1}]
 set outline [grove::outline $mirror]
 
 # Ring the mirror

@@ -15,7 +15,7 @@ namespace eval csa {
     variable m4 {W 4 L 8 fingers 1 units 100}
 
     # Feedback capacitor units
-    variable cf {W 2.355 L 2.355 fingers 2 mult 1}
+    variable cf {W 1.910 L 1.910 fingers 2 mult 1}
 
     # Bias mirror outputs, in units on the reference
     variable cascode_units 2
@@ -36,7 +36,7 @@ namespace eval csa {
     variable vcn_bottom {W 0.42 L 20 fingers 1 mult 1}
 
     # Bypass capacitors to vdd, PMOS gates
-    variable vcn_bypass {W 4 L 8 fingers 44 mult 1}
+    variable vcn_bypass {W 4 L 8 fingers 66 mult 1}
     variable reference_bypass {W 4 L 8 fingers 22 mult 1}
 
     # Feedback device and its replica

@@ -32,3 +32,17 @@ proc grove::bus_suffix {order buses} {
     }
     return [list B[join $order x]]
 }
+
+# Check an order that may hold one shield bus on the rail's net
+# A shield bus carries no strips and joins the rail only through the risers.
+
+proc grove::shielded_order {order buses shield} {
+    if {[catch {llength $order}]} {
+        return [grove::bus_order $order $buses]
+    }
+    if {[llength [lsearch -all -exact $order $shield]] > 1} {
+        error "buses: '$order' names the shield $shield twice"
+    }
+    grove::bus_order [lsearch -all -inline -not -exact $order $shield] $buses
+    return $order
+}

@@ -1,6 +1,7 @@
 # Stacked cascode pair
 
 source [file join [file dirname [info script]] tech.tcl]
+source [file join [file dirname [info script]] buses.tcl]
 
 # Check the cascode parameters
 
@@ -27,8 +28,9 @@ proc grove::cascode_row {fingers mult L Lc} {
 
 # Draw the cascode pair
 # Tap the body under the source rail where taps is 1, so that the well has a tie of its own besides any ring.
+# The buses run from the devices up in the order given, the default g gc m d.
 
-proc grove::cascode {polarity W L fingers mult {Lc ""} {taps 0}} {
+proc grove::cascode {polarity W L fingers mult {Lc ""} {taps 0} {buses {g gc m d}}} {
     if {$Lc eq ""} {
         set Lc $L
     }
@@ -36,12 +38,13 @@ proc grove::cascode {polarity W L fingers mult {Lc ""} {taps 0}} {
     if {$taps ni {0 1}} {
         error "taps: '$taps' is neither 0 nor 1"
     }
-    set name [grove::cell_name cascode_$polarity W$W L$L Lc$Lc F$fingers M$mult {*}[expr {$taps ? "T" : ""}]]
+    grove::bus_order $buses {g gc m d}
+    set name [grove::cell_name cascode_$polarity W$W L$L Lc$Lc F$fingers M$mult {*}[expr {$taps ? "T" : ""}] {*}[grove::bus_suffix $buses {g gc m d}]]
     if {[grove::exists $name]} {
         return $name
     }
     set row [grove::cascode_row $fingers $mult $L $Lc]
     grove::new_cell $name
-    grove::remember $name [grove::fet_row $polarity $W [list $row] {g gc m d} s [dict create taps $taps]]
+    grove::remember $name [grove::fet_row $polarity $W [list $row] $buses s [dict create taps $taps]]
     return $name
 }

@@ -148,7 +148,7 @@ proc grove::mirror_check {polarity W L fingers units {rows 1} {buses {}}} {
     }
     grove::mirror_order $units $rows [grove::mirror_halves $fingers]
     if {$buses ne ""} {
-        grove::bus_order $buses [grove::mirror_devices $units]
+        grove::shielded_order $buses [grove::mirror_devices $units] [grove::rail_net $polarity]
     }
     return $device
 }
@@ -164,6 +164,12 @@ proc grove::mirror_devices {units} {
         lappend devices out$index
     }
     return $devices
+}
+
+# Name the rail's net
+
+proc grove::rail_net {polarity} {
+    return [expr {$polarity eq "n" ? "vss" : "vdd"}]
 }
 
 # Allow half units where each half begins and ends on the source
@@ -195,7 +201,8 @@ proc grove::single_units {slots fingers L gates drains rail first size} {
 # Rows are stacked upwards, each turned against the one below, so that neighbouring rows share a
 # rail or face each other with their buses. Met2 risers at the right join each net across rows.
 # A tap under every rail ties the body to the source rail, so that no row is out of a tap's reach
-# for the latch-up rules however many rows there are.
+# for the latch-up rules however many rows there are. The bus order may name the rail's net once,
+# which draws a shield bus there between the buses on either side.
 
 proc grove::mirror {polarity W L fingers units {rows 1} {buses {}}} {
     grove::mirror_check $polarity $W $L $fingers $units $rows $buses
@@ -207,7 +214,7 @@ proc grove::mirror {polarity W L fingers units {rows 1} {buses {}}} {
     if {[grove::exists $name]} {
         return $name
     }
-    set rail [expr {$polarity eq "n" ? "vss" : "vdd"}]
+    set rail [grove::rail_net $polarity]
     set gates [dict create d $rail]
     set drains [dict create d $rail]
     foreach device $devices {
@@ -245,15 +252,16 @@ proc grove::mirror {polarity W L fingers units {rows 1} {buses {}}} {
         lassign [grove::next_row $base $facing $levels] base facing
     }
     set outline [lindex $outlines 0]
-    if {$rows == 1} {
+    if {$rows == 1 && $rail ni $buses} {
         grove::remember $name $outline
         return $name
     }
 
     # Join each net across the rows on a met2 riser
+    # A shield bus shares the rail's riser, so even a single row with a shield has risers.
     set pitch [grove::rule metal_pitch]
     set right [dict get $outline right]
-    set nets [concat $rail $buses]
+    set nets [concat $rail [lsearch -all -inline -not -exact $buses $rail]]
     set risers [grove::row_risers $outlines $nets $rail $right]
 
     # Put every PMOS row in one well

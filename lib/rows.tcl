@@ -17,6 +17,7 @@ proc grove::next_row {base facing levels} {
 
 # Join each net across the rows on a met2 riser
 # Put the risers right of the rows in the order of the nets, and return each as {x low high}.
+# The rail's riser also takes a bus on the rail's net, a shield, where a row has one.
 
 proc grove::row_risers {outlines nets rail right} {
     set pitch [grove::rule metal_pitch]
@@ -27,16 +28,21 @@ proc grove::row_risers {outlines nets rail right} {
         set low {}
         set high {}
         foreach row_outline $outlines {
+            set spans {}
             if {$net eq $rail} {
-                lassign [dict get $row_outline rail] y1 y2
-            } else {
-                lassign [dict get $row_outline buses $net] y1 y2
+                lappend spans [dict get $row_outline rail]
             }
-            grove::paint metal1 $right $y1 [expr {$right + [llength $nets] * $pitch}] $y2
-            set y [expr {($y1 + $y2) / 2}]
-            grove::via1 $x $y
-            set low [expr {$low eq "" ? $y : min($low, $y)}]
-            set high [expr {$high eq "" ? $y : max($high, $y)}]
+            if {[dict exists $row_outline buses $net]} {
+                lappend spans [dict get $row_outline buses $net]
+            }
+            foreach span $spans {
+                lassign $span y1 y2
+                grove::paint metal1 $right $y1 [expr {$right + [llength $nets] * $pitch}] $y2
+                set y [expr {($y1 + $y2) / 2}]
+                grove::via1 $x $y
+                set low [expr {$low eq "" ? $y : min($low, $y)}]
+                set high [expr {$high eq "" ? $y : max($high, $y)}]
+            }
         }
         grove::paint metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
         dict set risers $net [list $x $low $high]

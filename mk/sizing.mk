@@ -8,17 +8,17 @@ CORE_INPUTS := $(BUILD)/sizing/check/inputs
 .PHONY: core-check core-inputs
 core-check: $(BUILD)/sizing/core_check.csv
 
-# Record the names of the two inputs
+# Record the names of the three inputs
 # Rewrite the record only when a name changes, so that figures made from other inputs, such as the test cases, are made again.
 $(CORE_INPUTS): core-inputs
 	@mkdir -p $(@D)
-	@echo '$(CSA_SIZES) $(CSA_PREDICTIONS)' | cmp -s - $@ || echo '$(CSA_SIZES) $(CSA_PREDICTIONS)' > $@
+	@echo '$(CSA_SIZES) $(CSA_PREDICTIONS) $(CSA_WIRING)' | cmp -s - $@ || echo '$(CSA_SIZES) $(CSA_PREDICTIONS) $(CSA_WIRING)' > $@
 
 # Check one corner
-$(BUILD)/sizing/check/%/figures.txt: sizing/check_core.tcl benches/step.tcl sizing/models.tcl sizing/files.tcl $(CSA_SIZES) $(CSA_PREDICTIONS) $(CORE_INPUTS)
+$(BUILD)/sizing/check/%/figures.txt: sizing/check_core.tcl benches/step.tcl sizing/models.tcl sizing/files.tcl $(CSA_SIZES) $(CSA_PREDICTIONS) $(CSA_WIRING) $(CORE_INPUTS)
 	@mkdir -p $(@D)
 	@echo "core: checking $*"
-	@tclsh sizing/check_core.tcl $* $(CSA_SIZES) $(CSA_PREDICTIONS) $(@D) > $(@D)/check.log 2>&1 \
+	@tclsh sizing/check_core.tcl $* $(CSA_SIZES) $(CSA_PREDICTIONS) $(CSA_WIRING) $(@D) > $(@D)/check.log 2>&1 \
 		|| { cat $(@D)/check.log; exit 1; }
 
 # Collect the corners

@@ -25,6 +25,7 @@ namespace eval core {
     variable nfet sky130_fd_pr__nfet_g5v0d10v5
     variable mim sky130_fd_pr__cap_mim_m3_1
     variable devices {m1 pfet m2 pfet m3 nfet m4 nfet}
+    variable wiring_names {in_out in out load_source}
 }
 
 # Refuse a word where a number belongs
@@ -96,6 +97,31 @@ proc core::read_sizes {path} {
         count [dict get $device $last] "$last of csa::$name in $path"
     }
     return $sizes
+}
+
+# Read the wiring file
+# Load it in a child interpreter like the sizes, and take each capacitance from fF to F.
+proc core::read_wiring {path} {
+    variable wiring_names
+    read_text $path wiring
+    set child [interp create]
+    try {
+        if {[catch {$child eval [list source $path]} message]} {
+            error "check_core: $path does not load: $message"
+        }
+        set wiring {}
+        foreach name $wiring_names {
+            if {![$child eval [list info exists csa_wiring::$name]]} {
+                error "check_core: $path defines no csa_wiring::$name"
+            }
+            set value [$child eval [list set csa_wiring::$name]]
+            positive $value "csa_wiring::$name in $path"
+            dict set wiring $name [expr {$value * 1e-15}]
+        }
+    } finally {
+        interp delete $child
+    }
+    return $wiring
 }
 
 # Read one corner's row of the predictions
@@ -281,7 +307,7 @@ proc core::pulse_vector {charge} {
 }
 
 # Write the deck of one corner
-proc core::deck {sizes row} {
+proc core::deck {sizes row wiring} {
     variable pfet
     variable nfet
     variable charges
@@ -325,17 +351,23 @@ proc core::deck {sizes row} {
     lappend lines [device m4 $nfet m4_drain bias 0 0 [dict get $m4 W] [dict get $m4 L] $m4_fingers] \
         [device reference $nfet bias bias 0 0 [dict get $m4 W] [dict get $m4 L] $reference_fingers]
 
-    # Add feedback, detector and load
+    # Add feedback, detector, load and the extracted wiring
     lappend lines [capacitors cf in out [dict get $sizes cf]] \
+        "cin_out_wiring in out [value [dict get $wiring in_out]]" \
         "rfeedback in out [value $feedback]" \
         "cdetector in 0 [value $detector]" \
+        "cin_wiring in 0 [value [dict get $wiring in]]" \
         "cload out 0 [value $load]" \
+        "cout_wiring out 0 [value [dict get $wiring out]]" \
+        "cload_source_wiring m4_drain 0 [value [dict get $wiring load_source]]" \
         "icharge 0 in pulse[string map {\[ ( \] )} [pulse_vector 0]]"
 
-    # Add the feedback copy
+    # Add the feedback copy with its wiring
+    # Copy the in to out wiring too, because the static error compares the step with the charge that the whole feedback capacitance takes.
     lappend lines "vhold hold 0 dc 0" "vstart start 0 dc 0" \
         "vramp ramp start pwl(0 0 [value $start] 0 [value [expr {$start + $ramp_time}]] [value -$ramp])" \
-        [capacitors copy hold ramp [dict get $sizes cf]]
+        [capacitors copy hold ramp [dict get $sizes cf]] \
+        "ccopy_wiring hold ramp [value [dict get $wiring in_out]]"
 
     # Integrate the hold current on a capacitor
     # Integrate in the simulator, because a trapezoid over the written samples loses half a step's charge at the ramp's corner. The resistor only gives the node a DC path.
@@ -423,11 +455,13 @@ proc core::check_log {path} {
 }
 
 # Check one corner
-proc core::check {corner sizes_path predictions_path folder} {
+proc core::check {corner sizes_path predictions_path wiring_path folder} {
     variable deck_columns
     set sizes [read_sizes $sizes_path]
     set row [read_predictions $predictions_path $corner $deck_columns]
+    set wiring [read_wiring $wiring_path]
     puts "check_core: corner $corner, [dict get $row process] at [dict get $row temp_c] C and [dict get $row vdd_v] V, passives [dict get $row passives], vcp [dict get $row vcp_v] V, vcn [dict get $row vcn_v] V"
+    puts "check_core: wiring from $wiring_path, [join [lmap {name value} $wiring {format "%s %.2f fF" $name [expr {$value * 1e15}]}] {, }]"
     flush stdout
 
     # Clear the last run
@@ -436,7 +470,7 @@ proc core::check {corner sizes_path predictions_path folder} {
         file delete $name
     }
     set channel [open [file join $folder core.sp] w]
-    puts $channel [deck $sizes $row]
+    puts $channel [deck $sizes $row $wiring]
     close $channel
 
     # Run ngspice
@@ -460,8 +494,8 @@ proc core::check {corner sizes_path predictions_path folder} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "check_core.tcl"} {
-    if {$argc != 4} {
-        puts stderr "usage: tclsh sizing/check_core.tcl CORNER SIZES PREDICTIONS FOLDER"
+    if {$argc != 5} {
+        puts stderr "usage: tclsh sizing/check_core.tcl CORNER SIZES PREDICTIONS WIRING FOLDER"
         exit 2
     }
     if {[catch {core::check {*}$argv} message]} {

@@ -41,10 +41,12 @@ namespace eval sizing {
     # Give M3 at least this gm/ID, so that its saturation voltage 2 ID/gm stays under 0.15 V
     variable m3_gm_id 13.3
 
-    # Cf from two large units with the wiring that tc_mimarray's extraction showed
+    # Cf from two large units
     variable cf_units 2
-    variable cf_wiring 0.5e-15
     variable grid 0.005
+
+    # Capacitances of the wiring file, in fF
+    variable wiring_names {in_out in out load_source}
 
     # Bias network, section CSA
     # A low-current stack sets the cascode reference, and a PMOS source follower drives vcp from it. Slewing pulls M1's drain down by about 0.3 V, which M2's gate capacitance couples into vcp. In flat decks of the same devices the stack alone recovered with a time constant near 115 ns, and the follower in about 60 ns.
@@ -70,8 +72,9 @@ namespace eval sizing {
 
     # Bypass the three quiet nodes to vdd with PMOS gate capacitance of 4/8 um fingers
     # With 2 pF on vcn the 25 fC step at ff and -20 C settled in over 220 ns in flat decks of the same devices, because the output swing reached the mirror's gate through vcn and M4's drain.
+    # Give vcn 66 fingers rather than 44, because the extraction adds 29 fF from M4's drain strips to the mirror's gate and 44 left the cold low-capacitor corners at 268 to 296 ns.
     variable bypass_length 8
-    variable vcn_bypass_fingers 44
+    variable vcn_bypass_fingers 66
     variable reference_bypass_fingers 22
 
     # Replica of M1 at a fiftieth of its density, and the copies of Mf at 2 nA each
@@ -197,6 +200,38 @@ proc sizing::linear_settling {unity pole band} {
     return $last
 }
 
+# Read the wiring of the extracted layout
+# Load it in a child interpreter, so that its names stay apart from the script's, and take each capacitance from fF to F.
+proc sizing::read_wiring {path} {
+    variable wiring_names
+    if {![file readable $path]} {
+        error "sizing: no wiring file at $path"
+    }
+    set child [interp create]
+    try {
+        if {[catch {$child eval [list source $path]} message]} {
+            error "sizing: $path does not load: $message"
+        }
+        set wiring {}
+        foreach name $wiring_names {
+            if {![$child eval [list info exists csa_wiring::$name]]} {
+                error "sizing: $path defines no csa_wiring::$name"
+            }
+            set value [$child eval [list set csa_wiring::$name]]
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "sizing: csa_wiring::$name in $path is '$value', not a number"
+            }
+            if {$value <= 0} {
+                error "sizing: csa_wiring::$name in $path is $value fF, not a positive capacitance"
+            }
+            dict set wiring $name [expr {$value * 1e-15}]
+        }
+    } finally {
+        interp delete $child
+    }
+    return $wiring
+}
+
 # Feedback factor and total load of the loop
 proc sizing::loop_terms {detector load feedback gate} {
     set beta [expr {$feedback / ($detector + $feedback + $gate)}]
@@ -308,22 +343,73 @@ proc sizing::even {count} {
 }
 
 # Operating point of M1 with a given finger count
-proc sizing::input_point {table length fingers feedback} {
+# Take input_load and output_load as the capacitance to ground on in and on out, beside M1's gate and Cf.
+proc sizing::input_point {table length fingers feedback input_load output_load} {
     variable current
     variable finger
-    variable detector
-    variable load
     set width [expr {$fingers * $finger}]
     set point [at $table $length [expr {$current * 1e6 / $width}]]
     set gate [expr {[dict get $point cgg] * $width * $length * 1e-15}]
     set gm [expr {[dict get $point gm_id] * $current}]
-    lassign [loop_terms $detector $load $feedback $gate] beta total
+    lassign [loop_terms $input_load $output_load $feedback $gate] beta total
     dict set point gm $gm
     dict set point gate $gate
     dict set point beta $beta
     dict set point total $total
     dict set point unity [expr {$gm * $beta / $total}]
     return $point
+}
+
+# Step 3 choice of M2
+# Take the shortest length from M1's up whose upper side gives twice the aimed loop gain, with its pole above M1's worst f_u times tan(PM), at every hot corner. Skip a length whose sweep does not reach M1's density.
+proc sizing::cascode_length {tables_of lengths m1_length m1_fingers feedback input_load output_load gain_target unity} {
+    variable current
+    variable finger
+    variable sizing_corners
+    variable phase_margin
+    variable pi
+    set density [expr {$current * 1e6 / ($m1_fingers * $finger)}]
+    set pole_needed [expr {$unity * tan($phase_margin * $pi / 180)}]
+    foreach length $lengths {
+        if {$length < $m1_length} continue
+        set fits 1
+        foreach corner $sizing_corners {
+            set pfet [dict get $tables_of $corner pfet]
+            set m1 [input_point $pfet $m1_length $m1_fingers $feedback $input_load $output_load]
+            if {[catch {at $pfet $length $density} m2]} {
+                set fits 0
+                break
+            }
+            set up [expr {[dict get $m1 gm_gds] * [dict get $m2 gm_gds] / [dict get $m1 gm]}]
+            set pole [expr {2 * $pi * [dict get $m2 ft] * 1e6}]
+            if {[dict get $m1 beta] * [dict get $m1 gm] * $up < 2 * $gain_target || $pole < $pole_needed} {
+                set fits 0
+            }
+        }
+        if {$fits} {
+            return $length
+        }
+    }
+    return ""
+}
+
+# Predict the loop at one corner
+# Take the second pole at M2's fT, and time the settling as slewing through the charge's step followed by the two-pole response.
+# Leave the capacitance on M4's drain out of the loop. M4's gate is held, so M3's source carries no signal and adds only about C/(gm3 ro3), under 1 fF, to out rather than a pole gm3/C. In the core check at tt, ten times the extracted wiring there slowed the step by 3 ns.
+proc sizing::predict {pfet m1_length m1_fingers m2_length feedback input_load output_load} {
+    variable charge
+    variable current
+    variable finger
+    variable settle_band
+    variable pi
+    set m1 [input_point $pfet $m1_length $m1_fingers $feedback $input_load $output_load]
+    set m2 [at $pfet $m2_length [expr {$current * 1e6 / ($m1_fingers * $finger)}]]
+    set unity [dict get $m1 unity]
+    set pole [expr {2 * $pi * [dict get $m2 ft] * 1e6}]
+    set step [expr {$charge / $feedback}]
+    set settle [expr {[slew_time $output_load $feedback $step $current] + [linear_settling $unity $pole $settle_band]}]
+    return [dict create m1 $m1 m2 $m2 unity $unity pole $pole \
+        margin [expr {90 - atan($unity / $pole) * 180 / $pi}] settle $settle]
 }
 
 # Look a device up at one gate voltage
@@ -542,8 +628,7 @@ proc sizing::bias_network {pfet nfet pfet_body m1_length m1_fingers m2_length m3
 }
 
 # Size the core
-proc sizing::size {tables output predictions specification} {
-    variable charge
+proc sizing::size {tables output predictions specification wiring_path} {
     variable detector
     variable load
     variable feedback
@@ -563,7 +648,6 @@ proc sizing::size {tables output predictions specification} {
     variable loop_aim
     variable copy_error
     variable cf_units
-    variable cf_wiring
     variable grid
     variable sizing_corners
     variable check_corners
@@ -601,38 +685,51 @@ proc sizing::size {tables output predictions specification} {
     set lengths [lsort -real [dict keys [dict get $tables_of tt pfet]]]
     say "read [dict size $tables_of] corners of tables from $tables, L = [join [lmap length $lengths {format %g $length}] {, }] um"
 
+    # Read the extracted wiring
+    # The in to out wiring joins Cf, and the wiring of in and out joins the detector and the load.
+    set wiring [read_wiring $wiring_path]
+    set cf_wiring [dict get $wiring in_out]
+    set input_load [expr {$detector + [dict get $wiring in]}]
+    set output_load [expr {$load + [dict get $wiring out]}]
+    say [format "read the wiring from %s: %.2f fF from in to out, %.2f fF on in, %.2f fF on out and %.2f fF on M4's drain" \
+        $wiring_path [expr {$cf_wiring * 1e15}] [expr {[dict get $wiring in] * 1e15}] \
+        [expr {[dict get $wiring out] * 1e15}] [expr {[dict get $wiring load_source] * 1e15}]]
+    say [format "the loop sees %.2f fF on in and %.2f fF on out" [expr {$input_load * 1e15}] [expr {$output_load * 1e15}]]
+
     # Step 1 split the settling time
-    set slewing [slew_time $load $feedback $swing $current]
+    set slewing [slew_time $output_load $feedback $swing $current]
     set linear [expr {$settle_limit - $slewing}]
     if {$linear <= 0} {
         error "sizing: slewing alone takes [format %.1f [expr {$slewing * 1e9}]] ns of the [format %.0f [expr {$settle_limit * 1e9}]] ns"
     }
     set factor [settle_factor $phase_margin $settle_band]
-    set unity_needed [expr {$factor / $linear}]
+    set unity_envelope [expr {$factor / $linear}]
     set single [expr {log(1 / $settle_band) / (2 * $pi * $settle_limit)}]
-    say "step 1: slewing [format %.3g $swing] V at [format %.3g [expr {$current * 1e6}]] uA takes [format %.1f [expr {$slewing * 1e9}]] ns, which leaves [format %.1f [expr {$linear * 1e9}]] ns for linear settling"
-    say "step 1: 0.1 % at a [format %.0f $phase_margin] degree margin needs [format %.2f $factor] / wu, so f_u = [format %.2f [expr {$unity_needed / (2 * $pi) * 1e-6}]] MHz (single pole over the whole time [format %.2f [expr {$single * 1e-6}]] MHz)"
+    say "step 1: slewing [format %.3g $swing] V at [format %.3g [expr {$current * 1e6}]] uA into [format %.1f [expr {($output_load + $feedback) * 1e15}]] fF takes [format %.1f [expr {$slewing * 1e9}]] ns, which leaves [format %.1f [expr {$linear * 1e9}]] ns for linear settling"
+    say "step 1: the envelope at a [format %.0f $phase_margin] degree margin needs [format %.2f $factor] / wu, so f_u = [format %.2f [expr {$unity_envelope / (2 * $pi) * 1e-6}]] MHz (single pole over the whole time [format %.2f [expr {$single * 1e-6}]] MHz)"
+    say "step 1: step 2 judges each M1 by the two-pole settling at its own predicted margin rather than by this envelope"
 
     # Step 5 first, because the loop needs Cf at its low corner
     set mim [mim_corners]
     set centred [cf_centre [dict values $mim] $cf_units $cf_wiring [expr {1e-12 / $gain_high}] [expr {1e-12 / $gain_low}] $grid]
-    lassign $centred plate cf_low cf_high margin
+    lassign $centred plate cf_low cf_high
     set cf_nominal [mim_value [dict get $mim nom] $plate $cf_units $cf_wiring]
     say "step 5: Cf of $cf_units units of $plate um with [format %.2f [expr {$cf_wiring * 1e15}]] fF of wiring: [format %.2f [expr {$cf_low * 1e15}]] fF low, [format %.2f [expr {$cf_nominal * 1e15}]] fF nominal, [format %.2f [expr {$cf_high * 1e15}]] fF high"
-    say "step 5: charge gain [format %.2f [expr {1e-12 / $cf_high}]] to [format %.2f [expr {1e-12 / $cf_low}]] mV/fC in a window of $gain_low to $gain_high, [format %.1f [expr {($margin - 1) * 100}]] % from each edge"
+    say "step 5: charge gain [format %.2f [expr {1e-12 / $cf_high}]] to [format %.2f [expr {1e-12 / $cf_low}]] mV/fC in a window of $gain_low to $gain_high, [format %.2f [expr {($cf_low * $gain_high / 1e-12 - 1) * 100}]] % from the top edge and [format %.2f [expr {(1e-12 / ($cf_high * $gain_low) - 1) * 100}]] % from the bottom"
 
     # Step 2 minimum gm and the choice of M1
-    set gm_design [minimum_gm [expr {$unity_needed / (2 * $pi)}] $detector $load $feedback [expr {0.1 * ($feedback + $detector)}]]
-    say "step 2: with Cf = [format %.0f [expr {$feedback * 1e15}]] fF and Cgs = 0.1 (Cf + Cin) the loop needs gm of at least [format %.1f [expr {$gm_design * 1e6}]] uS"
-    set cf_worst [mim_value [dict get $mim low] $plate $cf_units 0]
-    set best {}
-    set best_unity 0
+    set gm_design [minimum_gm [expr {$unity_envelope / (2 * $pi)}] $input_load $output_load $feedback [expr {0.1 * ($feedback + $input_load)}]]
+    say "step 2: with Cf = [format %.0f [expr {$feedback * 1e15}]] fF and Cgs = 0.1 (Cf + Cin) the envelope's f_u needs gm of at least [format %.1f [expr {$gm_design * 1e6}]] uS"
+    set cf_worst [mim_value [dict get $mim low] $plate $cf_units $cf_wiring]
+    set gain_needed [expr {1 / $error_limit - 1}]
+    set gain_target [expr {$loop_aim * $gain_needed}]
+    set candidates {}
     foreach length $lengths {
         set length_best {}
         for {set fingers 2} {$fingers <= $most_fingers} {incr fingers 2} {
             set worst {}
             foreach corner $sizing_corners {
-                if {[catch {input_point [dict get $tables_of $corner pfet] $length $fingers $cf_worst} point]} {
+                if {[catch {input_point [dict get $tables_of $corner pfet] $length $fingers $cf_worst $input_load $output_load} point]} {
                     set worst {}
                     break
                 }
@@ -642,9 +739,11 @@ proc sizing::size {tables output predictions specification} {
                 }
             }
             if {$worst eq ""} continue
+            dict set worst fingers $fingers
+            dict set worst length $length
+            lappend candidates [list [dict get $worst unity] $worst]
             if {$length_best eq "" || [dict get $worst unity] > [dict get $length_best unity]} {
                 set length_best $worst
-                dict set length_best fingers $fingers
             }
         }
         if {$length_best eq ""} continue
@@ -652,49 +751,65 @@ proc sizing::size {tables output predictions specification} {
             $length [dict get $length_best fingers] [expr {[dict get $length_best gm] * 1e6}] \
             [expr {[dict get $length_best gate] * 1e15}] [dict get $length_best beta] \
             [expr {[dict get $length_best unity] / (2 * $pi) * 1e-6}] [dict get $length_best corner]]
-        if {[dict get $length_best unity] > $best_unity} {
-            set best_unity [dict get $length_best unity]
-            set best $length_best
-            dict set best length $length
+    }
+    if {[llength $candidates] == 0} {
+        error "sizing: no M1 of 2 to $most_fingers fingers lies inside the tables' sweep at [format %.3g [expr {$current * 1e6}]] uA"
+    }
+
+    # Judge the candidates by their predicted settling
+    # Try them from the largest worst-corner f_u down, each with the M2 that step 3 would give it, and keep the first that settles in time at every hot corner. Stop a candidate's corners at its first miss, because a failed sizing judges every candidate.
+    set best {}
+    set first_miss {}
+    foreach pair [lsort -real -decreasing -index 0 $candidates] {
+        set candidate [lindex $pair 1]
+        set length [dict get $candidate length]
+        set fingers [dict get $candidate fingers]
+        set unity [dict get $candidate unity]
+        set m2_length [cascode_length $tables_of $lengths $length $fingers $cf_worst $input_load $output_load $gain_target $unity]
+        if {$m2_length eq ""} continue
+        set slowest {}
+        foreach corner $sizing_corners {
+            set prediction [predict [dict get $tables_of $corner pfet] $length $fingers $m2_length $cf_worst $input_load $output_load]
+            dict set prediction corner $corner
+            if {$slowest eq "" || [dict get $prediction settle] > [dict get $slowest settle]} {
+                set slowest $prediction
+            }
+            if {[dict get $prediction settle] > $settle_limit} break
+        }
+        if {[dict get $slowest settle] <= $settle_limit} {
+            set best $candidate
+            dict set best m2_length $m2_length
+            dict set best slowest $slowest
+            break
+        }
+        if {$first_miss eq ""} {
+            set first_miss [dict merge $candidate [dict create m2_length $m2_length slowest $slowest]]
+            say [format "step 2: %d fingers of %g/%g um would settle in %.1f ns at %s with a margin of %.1f degrees, over the %.0f ns" \
+                $fingers $finger $length [expr {[dict get $slowest settle] * 1e9}] [dict get $slowest corner] \
+                [dict get $slowest margin] [expr {$settle_limit * 1e9}]]
         }
     }
-    if {$best eq "" || $best_unity < $unity_needed} {
-        set reached [expr {$best_unity / (2 * $pi) * 1e-6}]
-        error "sizing: no M1 reaches f_u = [format %.2f [expr {$unity_needed / (2 * $pi) * 1e-6}]] MHz\
-            at [format %.3g [expr {$current * 1e6}]] uA, the best gm beta gives [format %.2f $reached] MHz"
+    if {$best eq "" && $first_miss eq ""} {
+        error "sizing: no cascode length gives M2 its half of a loop gain of [format %.0f $gain_target] with its pole above f_u tan([format %.0f $phase_margin] degrees) for any M1"
+    }
+    if {$best eq ""} {
+        set slowest [dict get $first_miss slowest]
+        error [format "sizing: no M1 settles within %.0f ns at %.3g uA, the one of largest f_u, %d fingers of %g/%g um, settles in %.1f ns at %s" \
+            [expr {$settle_limit * 1e9}] [expr {$current * 1e6}] [dict get $first_miss fingers] $finger \
+            [dict get $first_miss length] [expr {[dict get $slowest settle] * 1e9}] [dict get $slowest corner]]
     }
     set m1_length [dict get $best length]
     set m1_fingers [dict get $best fingers]
-    set m1_width [expr {$m1_fingers * $finger}]
-    say "step 2: M1 is $m1_fingers fingers of [format %g/%g $finger $m1_length] um, f_u [format %.2f [expr {$best_unity / (2 * $pi) * 1e-6}]] MHz at its worst corner against [format %.2f [expr {$unity_needed / (2 * $pi) * 1e-6}]] MHz"
+    set best_unity [dict get $best unity]
+    set slowest [dict get $best slowest]
+    say [format "step 2: M1 is %d fingers of %g/%g um, f_u %.2f MHz at its worst corner, settling in %.1f ns at %s with a margin of %.1f degrees" \
+        $m1_fingers $finger $m1_length [expr {$best_unity / (2 * $pi) * 1e-6}] [expr {[dict get $slowest settle] * 1e9}] \
+        [dict get $slowest corner] [dict get $slowest margin]]
 
     # Step 3 loop gain from M2 and the load
-    set gain_needed [expr {1 / $error_limit - 1}]
-    set gain_target [expr {$loop_aim * $gain_needed}]
     say "step 3: a static error of [format %.2g [expr {$error_limit * 100}]] % needs a loop gain of [format %.0f $gain_needed], and the sizing aims at [format %.0f $gain_target]"
-    set density [expr {$current * 1e6 / $m1_width}]
     set pole_needed [expr {$best_unity * tan($phase_margin * $pi / 180)}]
-    set m2_length {}
-    foreach length $lengths {
-        if {$length < $m1_length} continue
-        set fits 1
-        foreach corner $sizing_corners {
-            set m1 [input_point [dict get $tables_of $corner pfet] $m1_length $m1_fingers $cf_worst]
-            set m2 [at [dict get $tables_of $corner pfet] $length $density]
-            set up [expr {[dict get $m1 gm_gds] * [dict get $m2 gm_gds] / [dict get $m1 gm]}]
-            set pole [expr {2 * $pi * [dict get $m2 ft] * 1e6}]
-            if {[dict get $m1 beta] * [dict get $m1 gm] * $up < 2 * $gain_target || $pole < $pole_needed} {
-                set fits 0
-            }
-        }
-        if {$fits} {
-            set m2_length $length
-            break
-        }
-    }
-    if {$m2_length eq ""} {
-        error "sizing: no cascode length gives M2 its half of a loop gain of [format %.0f $gain_target] with its pole above [format %.2f [expr {$pole_needed / (2 * $pi) * 1e-6}]] MHz"
-    }
+    set m2_length [dict get $best m2_length]
     say "step 3: M2 is $m1_fingers fingers of [format %g/%g $finger $m2_length] um, the shortest that gives the upper side half of the loop gain with its pole above [format %.1f [expr {$pole_needed / (2 * $pi) * 1e-6}]] MHz"
 
     # Choose the load M4 and its cascode M3
@@ -733,7 +848,7 @@ proc sizing::size {tables output predictions specification} {
             if {$m3_fingers eq ""} continue
             set fits 1
             foreach corner $sizing_corners {
-                set m1 [input_point [dict get $tables_of $corner pfet] $m1_length $m1_fingers $cf_worst]
+                set m1 [input_point [dict get $tables_of $corner pfet] $m1_length $m1_fingers $cf_worst $input_load $output_load]
                 set m3 [at [dict get $tables_of $corner nfet] $m3_length [expr {$current * 1e6 / ($m3_fingers * $finger)}]]
                 set m4 [at [dict get $tables_of $corner nfet] $m4_length $unit_density]
                 set down [expr {[dict get $m3 gm_gds] * [dict get $m4 gm_gds] / ([dict get $m4 gm_id] * $current)}]
@@ -756,25 +871,21 @@ proc sizing::size {tables output predictions specification} {
     say "step 3: M3 is $m3_fingers fingers of [format %g/%g $finger $m3_length] um, with gm/ID of at least $m3_gm_id and gm/gds of at least $m3_gain at every hot corner"
 
     # Step 4 predict the corners of the first check
-    say "step 4: predictions at low capacitors"
+    say "step 4: predictions at low capacitors with the extracted wiring"
+    set cf [mim_value [dict get $mim low] $plate $cf_units $cf_wiring]
     set rows {}
+    set misses {}
     dict for {corner where} $check_corners {
         lassign $where process temperature
         set pfet [dict get $tables_of $corner pfet]
         set nfet [dict get $tables_of $corner nfet]
-        set cf [mim_value [dict get $mim low] $plate $cf_units 0]
-        set m1 [input_point $pfet $m1_length $m1_fingers $cf]
-        set m2 [at $pfet $m2_length $density]
+        set prediction [predict $pfet $m1_length $m1_fingers $m2_length $cf $input_load $output_load]
+        dict with prediction {}
         set m3 [at $nfet $m3_length [expr {$current * 1e6 / ($m3_fingers * $finger)}]]
         set m4 [at $nfet $m4_length $unit_density]
         set up [expr {[dict get $m1 gm_gds] * [dict get $m2 gm_gds] / [dict get $m1 gm]}]
         set down [expr {[dict get $m3 gm_gds] * [dict get $m4 gm_gds] / ([dict get $m4 gm_id] * $current)}]
         set loop [expr {[dict get $m1 beta] * [dict get $m1 gm] * $up * $down / ($up + $down)}]
-        set unity [dict get $m1 unity]
-        set pole [expr {2 * $pi * [dict get $m2 ft] * 1e6}]
-        set margin [expr {90 - atan($unity / $pole) * 180 / $pi}]
-        set step [expr {$charge / $cf}]
-        set settle [expr {[slew_time $load $cf $step $current] + [linear_settling $unity $pole $settle_band]}]
         set error [expr {1 / (1 + $loop)}]
         set gain [expr {1e-12 / $cf * $loop / (1 + $loop)}]
         set vcp [expr {$vdd - $m1_vds - [dict get $m2 vgs]}]
@@ -785,6 +896,12 @@ proc sizing::size {tables output predictions specification} {
             [format %.4f [expr {$error * 100}]] [format %.3f $gain]]
         say [format "step 4: %-6s f_u %.2f MHz, PM %.1f deg, loop gain %.0f, settling %.1f ns, static error %.3f %%, gain %.2f mV/fC, vcp %.3f V, vcn %.3f V" \
             $corner [expr {$unity / (2 * $pi) * 1e-6}] $margin $loop [expr {$settle * 1e9}] [expr {$error * 100}] $gain $vcp $vcn]
+        if {$settle > $settle_limit} {
+            lappend misses [format "%s settles in %.1f ns" $corner [expr {$settle * 1e9}]]
+        }
+    }
+    if {[llength $misses]} {
+        error "sizing: the predictions miss the [format %.0f [expr {$settle_limit * 1e9}]] ns of settling, [join $misses {, }]"
     }
 
     # Step 6 size the bias network at tt
@@ -860,8 +977,8 @@ proc sizing::size {tables output predictions specification} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "size_csa.tcl"} {
-    if {$argc != 4} {
-        puts stderr "usage: tclsh sizing/size_csa.tcl TABLES SIZES.tcl PREDICTIONS.csv LIMITS.toml"
+    if {$argc != 5} {
+        puts stderr "usage: tclsh sizing/size_csa.tcl TABLES SIZES.tcl PREDICTIONS.csv LIMITS.toml WIRING.tcl"
         exit 2
     }
     if {[catch {sizing::size {*}$argv} message]} {

@@ -48,6 +48,33 @@ test mirror-order-single {out1 is refused for a mirror of one output} -body {
 test mirror-order-short {a mirror order that leaves an output out is refused} -body {
     refused {grove::mirror_check n 4 8 1 {5 100 2 1} 3 {ref out2 out1}} "buses: 'ref out2 out1' leaves out out3"
 } -result refused
+test mirror-order-shield {a mirror order may hold one shield bus on the rail's net} -body {
+    grove::mirror_check n 4 8 1 {5 100 2 1} 3 {ref out2 out3 vss out1}
+} -result nfet_g5v0d10v5
+test mirror-order-shield-twice {a mirror order with two shield buses is refused} -body {
+    refused {grove::mirror_check n 4 8 1 {5 100 2 1} 3 {ref vss out2 out3 vss out1}} "buses: 'ref vss out2 out3 vss out1' names the shield vss twice"
+} -result refused
+test mirror-order-shield-other-rail {a PMOS mirror refuses vss as a shield} -body {
+    refused {grove::mirror_check p 4 8 1 {5 100} 2 {ref vss out}} "buses: 'vss' is not a bus of this primitive, give an order of ref, out"
+} -result refused
+test mirror-order-shield-pmos {a PMOS mirror takes vdd as its shield} -body {
+    grove::mirror_check p 4 8 1 {5 100} 2 {ref vdd out}
+} -result pfet_g5v0d10v5
+test mirror-order-shield-alone {a shield does not stand in for an output} -body {
+    refused {grove::mirror_check n 4 8 1 {5 100 2 1} 3 {ref out2 vss out1}} "buses: 'ref out2 out1' leaves out out3"
+} -result refused
+test mirror-order-shield-garbled {a garbled order with a shield is refused} -body {
+    refused {grove::mirror_check n 4 8 1 {5 100} 1 "ref \{vss out"} "buses: * is not a list of bus names*"
+} -result refused
+
+# Orders of the cascode pair
+test cascode-order {the cascode takes an order with the input gate beside the drain} -body {
+    source [file join $root lib cascode.tcl]
+    grove::bus_order {g d m gc} {g gc m d}
+} -result {g d m gc}
+test cascode-suffix {a reordered cascode adds its order to its name} -body {
+    grove::bus_suffix {g d m gc} {g gc m d}
+} -result Bgxdxmxgc
 
 # Names of drawn cells
 test suffix-default {the default order adds nothing to a cell name} -body {

@@ -76,12 +76,31 @@ test mirror-output-neighbours {the load mirror's order puts M4's drain beside vf
     expr {$shift < 0.1 * $replica}
 } -result 1
 
+test mirror-shield {a vss shield between out3 and out1 cuts their coupling} -body {
+    falls "the load mirror with a shield" [grove::mirror n 4 8 1 {5 100 2 1} 3 {ref out2 out3 out1}] \
+        [grove::mirror n 4 8 1 {5 100 2 1} 3 {ref out2 out3 vss out1}] out1 out3
+} -result 1
+test cascode-input-bias {the order g d m gc cuts the coupling of M1's gate to M2's gate} -body {
+    falls "the input pair" [grove::cascode p 4 0.5 10 1 4 1] [grove::cascode p 4 0.5 10 1 4 1 {g d m gc}] g gc
+} -result 1
+
 # Orders that change only the wiring
 test transistor-same-devices {a reordered transistor extracts the same devices} -body {
     expr {[device_nets [grove::transistor p 0.42 4 3 1 {d s g}]] eq [device_nets [grove::transistor p 0.42 4 3 1]]}
 } -result 1
 test mirror-same-devices {a reordered mirror extracts the same devices} -body {
     expr {[device_nets [grove::mirror n 1 1 1 {5 20 4 2} 3 {out3 ref out1 out2}]] eq [device_nets [grove::mirror n 1 1 1 {5 20 4 2} 3]]}
+} -result 1
+test mirror-shield-same-devices {a shielded mirror extracts the same devices} -body {
+    expr {[device_nets [grove::mirror n 1 1 1 {5 20 4 2} 3 {ref out1 vss out2 out3}]] eq [device_nets [grove::mirror n 1 1 1 {5 20 4 2} 3]]}
+} -result 1
+test mirror-shield-single-row {a single row with a shield gets risers and no net of its own for the shield} -body {
+    set cell [grove::mirror n 1 1 1 {2 4} 1 {ref vss out}]
+    set nodes [lsort [lmap {line node} [regexp -all -inline -line {^node "([^"]*)"} [coupled $cell]] {set node}]]
+    list [dict keys [dict get [grove::outline $cell] risers]] $nodes
+} -result {{vss ref out} {out ref}}
+test cascode-same-devices {a reordered cascode extracts the same devices} -body {
+    expr {[device_nets [grove::cascode p 4 0.5 4 1 4 1 {g d m gc}]] eq [device_nets [grove::cascode p 4 0.5 4 1 4 1]]}
 } -result 1
 test mirror-riser-order {a reordered mirror's risers follow its buses} -body {
     dict keys [dict get [grove::outline [grove::mirror n 1 1 1 {5 20 4 2} 3 {out3 ref out1 out2}]] risers]

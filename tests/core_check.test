@@ -168,8 +168,45 @@ test sizes-missing-file {a missing sizes file fails} -body {
     refused {core::read_sizes [file join $cases nowhere.tcl]} "check_core: cannot read the sizes at *"
 } -result refused
 
+# Wiring
+set wiring_file [file join $root tests cases core_wiring.tcl]
+
+# Write a wiring file of the given figures in fF
+proc wiring_file {name in_out in out load_source} {
+    set path [file join [configure -tmpdir] $name]
+    set channel [open $path w]
+    puts $channel "namespace eval csa_wiring {\n    variable in_out $in_out\n    variable in $in\n    variable out $out\n    variable load_source $load_source\n}"
+    close $channel
+    return $path
+}
+
+test wiring-read {the wiring is read in farads} -body {
+    set wiring [core::read_wiring $wiring_file]
+    lmap name {in_out in out load_source} {format %.4g [expr {[dict get $wiring $name] * 1e15}]}
+} -result {8 30 45 260}
+test wiring-missing-file {a missing wiring file fails} -body {
+    refused {core::read_wiring [file join $cases nowhere_wiring.tcl]} "check_core: cannot read the wiring at *nowhere_wiring.tcl"
+} -result refused
+test wiring-garbled {a figure with a unit fails} -body {
+    refused {core::read_wiring [file join $root tests cases core_wiring_garbled.tcl]} \
+        "check_core: csa_wiring::in in * '30fF' is not a number"
+} -result refused
+test wiring-missing-variable {a wiring file without M4's drain fails} -body {
+    refused {core::read_wiring [file join $root tests cases core_wiring_missing.tcl]} \
+        "check_core: * defines no csa_wiring::load_source"
+} -result refused
+test wiring-negative {a negative capacitance fails} -body {
+    refused {core::read_wiring [wiring_file negative_wiring.tcl 8.65 -27.90 45.26 265.62]} \
+        "check_core: csa_wiring::in in * '-27.90' is not positive"
+} -result refused
+test wiring-zero {a zero capacitance fails} -body {
+    refused {core::read_wiring [wiring_file zero_wiring.tcl 8.65 27.90 45.26 0]} \
+        "check_core: csa_wiring::load_source in * '0' is not positive"
+} -result refused
+
 # Deck
-set deck [core::deck [core::read_sizes $sizes] [core::read_predictions $predictions tt $core::deck_columns]]
+set wiring [core::read_wiring $wiring_file]
+set deck [core::deck [core::read_sizes $sizes] [core::read_predictions $predictions tt $core::deck_columns] $wiring]
 test deck-m1 {M1 is one kit device of all fingers with its junctions} -body {
     regexp -line -inline {^xm1 .*$} $deck
 } -result {{xm1 m1_drain in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 nrd=0.00725 nrs=0.00725}}
@@ -183,13 +220,16 @@ test deck-cf {Cf and its copy are separate units without m=} -body {
         [llength [regexp -all -line -inline {^xcopy\d+ hold ramp sky130_fd_pr__cap_mim_m3_1 w=2.38 l=2.38$} $deck]] \
         [regexp {\sm=} $deck]
 } -result {2 2 0}
+test deck-wiring {the wiring sits beside the detector, the load and Cf, and on M4's drain} -body {
+    regexp -all -line -inline {^c\S*wiring .*$} $deck
+} -result {{cin_out_wiring in out 8e-15} {cin_wiring in 0 3e-14} {cout_wiring out 0 4.5e-14} {cload_source_wiring m4_drain 0 2.6e-13} {ccopy_wiring hold ramp 8e-15}}
 test deck-charges {each charge is a 1 ns pulse of its area} -body {
     regexp -all -line -inline {^alter @icharge.*$} $deck
 } -result {{alter @icharge[pulse] = [ 0 1e-06 1e-07 1e-10 1e-10 9e-10 1 ]} {alter @icharge[pulse] = [ 0 1e-05 1e-07 1e-10 1e-10 9e-10 1 ]} {alter @icharge[pulse] = [ 0 2.5e-05 1e-07 1e-10 1e-10 9e-10 1 ]}}
 test deck-kit {a wrong kit name fails} -body {
     set saved [array get ::env PDK]
     set ::env(PDK) nokit
-    set outcome [refused {core::deck [core::read_sizes $sizes] [core::read_predictions $predictions tt $core::deck_columns]} "model_cards: no model library at *nokit*"]
+    set outcome [refused {core::deck [core::read_sizes $sizes] [core::read_predictions $predictions tt $core::deck_columns] $wiring} "model_cards: no model library at *nokit*"]
     unset ::env(PDK)
     array set ::env $saved
     set outcome
@@ -213,4 +253,5 @@ test table-garbled {a garbled figure fails} -body {
     refused {core::table $predictions [file join [configure -tmpdir] core_check.csv] [list [file join $cases table_garbled tt]]} "check_core: settle_ns in * '112.1O5' is not a number"
 } -result refused
 
+file delete [file join [configure -tmpdir] negative_wiring.tcl] [file join [configure -tmpdir] zero_wiring.tcl]
 cleanupTests

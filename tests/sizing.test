@@ -6,6 +6,7 @@ puts "sizing: testing the sizing script's steps"
 
 set tables [file join $root build gmid]
 set limits_file [file join $root signoff csa.limits.toml]
+set wiring_file [file join $root tests cases core_wiring.tcl]
 
 # Compare within a relative tolerance
 proc near {value expected tolerance} {
@@ -13,6 +14,15 @@ proc near {value expected tolerance} {
         return near
     }
     return "$value against $expected"
+}
+
+# Write a wiring file of the given figures in fF
+proc wiring_file {name in_out in out load_source} {
+    set path [file join [configure -tmpdir] $name]
+    set channel [open $path w]
+    puts $channel "namespace eval csa_wiring {\n    variable in_out $in_out\n    variable in $in\n    variable out $out\n    variable load_source $load_source\n}"
+    close $channel
+    return $path
 }
 
 # Write a copy of the tables with one column scaled
@@ -65,8 +75,8 @@ test no-size {a device of a fifth of the gm/ID reaches no size} -body {
     puts "sizing: running the script on tables of a weak device"
     set weak [scaled_tables [file join [configure -tmpdir] weak_tables] 3 0.2]
     set folder [file join [configure -tmpdir] weak_sizing]
-    refused {sizing::size $weak [file join $folder sizes.tcl] [file join $folder predictions.csv] $limits_file} \
-        "sizing: no M1 reaches f_u = * MHz at 10 uA, the best gm beta gives * MHz"
+    refused {sizing::size $weak [file join $folder sizes.tcl] [file join $folder predictions.csv] $limits_file $wiring_file} \
+        "sizing: no M1 settles within 150 ns at 10 uA, the one of largest f_u, * fingers of 4/* um, settles in * ns at *"
 } -result refused
 test no-size-writes-nothing {a failed sizing leaves no sizes file} -body {
     file exists [file join [configure -tmpdir] weak_sizing sizes.tcl]
@@ -100,6 +110,79 @@ test cf-centre-narrow {a window far narrower than the corners' spread fails} -bo
 test cf-value {two 2.4 um units at the nominal corner make 26.01 fF} -body {
     near [sizing::mim_value [dict get [sizing::mim_corners] nom] 2.4 2 0] 26.01e-15 1e-3
 } -result near
+
+# Step 5 with the measured wiring
+test cf-centre-wiring-terms {the kit's low and high MIM terms of the hand calculation} -body {
+    set corners [sizing::mim_corners]
+    list [dict get $corners low] [dict get $corners high]
+} -result {{1.78e-15 5.5e-8} {2.23e-15 2.45e-7}}
+test cf-centre-wiring-equal {the plate with 8.65 fF of wiring leaves equal room at both edges} -body {
+    # Equal room needs Cf_low Cf_high = (1/48) (1/32) pF^2 = 651.04 fF^2, with Cf_low = 2 x 1.78 (p + 0.055)^2 + 8.65 fF and Cf_high = 2 x 2.23 (p + 0.245)^2 + 8.65 fF.
+    # The root is p = 1.9022 um, where both ratios are 1.0698, and 1.900 um is the nearest plate on the 5 nm grid.
+    lassign [sizing::cf_centre [dict values [sizing::mim_corners]] 2 8.65e-15 [expr {1e-12 / 48}] [expr {1e-12 / 32}] 0.005] plate low high
+    set bottom [expr {$low / (1e-12 / 48)}]
+    set top [expr {(1e-12 / 32) / $high}]
+    puts "sizing: plate $plate um, ratios [format %.4f $bottom] at the 48 mV/fC edge and [format %.4f $top] at the 32 mV/fC edge"
+    list $plate [near $bottom 1.0698 0.003] [near $top 1.0698 0.003]
+} -result {1.900 near near}
+test cf-centre-wiring-fits {a wiring just small enough still fits Cf on the smallest plate} -body {
+    # Two 1 um plates at the high corner make 2 x 2.23 x 1.245^2 = 6.913 fF, so the wiring may reach 31.25 - 6.913 = 24.337 fF.
+    lindex [sizing::cf_centre [dict values [sizing::mim_corners]] 2 24.30e-15 [expr {1e-12 / 48}] [expr {1e-12 / 32}] 0.005] 0
+} -result 1.000
+test cf-centre-wiring-too-large {a wiring just large enough pushes Cf out of the window} -body {
+    refused {sizing::cf_centre [dict values [sizing::mim_corners]] 2 24.40e-15 [expr {1e-12 / 48}] [expr {1e-12 / 32}] 0.005} \
+        "sizing: no plate fits Cf into 20.83 to 31.25 fF, the best spreads 28.36 to 31.31 fF"
+} -result refused
+test sizing-wiring-too-large {the sizing stops at step 5 on a wiring just large enough and writes nothing} -body {
+    puts "sizing: running the script on a wiring of 24.40 fF from in to out"
+    set folder [file join [configure -tmpdir] wide_sizing]
+    set path [wiring_file wide_wiring.tcl 24.40 27.90 45.26 265.62]
+    list [refused {sizing::size $tables [file join $folder sizes.tcl] [file join $folder predictions.csv] $limits_file $path} \
+        "sizing: no plate fits Cf into 20.83 to 31.25 fF*"] [file exists [file join $folder sizes.tcl]]
+} -result {refused 0}
+
+# Step 2 judges M1 by its own margin
+test settle-own-margin {M1 of 10 fingers of 4/0.5 um settles in time below the envelope's f_u} -body {
+    # With 8.65 fF of wiring on two 1.900 um plates at the low corner, 127.9 fF on in and 295.26 fF on out, the 60 degree envelope asks 11.20 MHz.
+    set pfet [sizing::read_table [file join $tables pfet_g5v0d10v5_tt_hot.csv]]
+    set cf [sizing::mim_value [dict get [sizing::mim_corners] low] 1.900 2 8.65e-15]
+    set prediction [sizing::predict $pfet 0.5 10 4.0 $cf 127.9e-15 295.26e-15]
+    set unity [expr {[dict get $prediction unity] / (2 * acos(-1)) * 1e-6}]
+    puts "sizing: f_u [format %.2f $unity] MHz, margin [format %.1f [dict get $prediction margin]] degrees, settling [format %.1f [expr {[dict get $prediction settle] * 1e9}]] ns"
+    list [expr {$unity < 11.20}] [expr {[dict get $prediction margin] > 75}] [expr {[dict get $prediction settle] < 150e-9}]
+} -result {1 1 1}
+
+# Wiring files that are missing or garbled
+test wiring-read {the wiring is read in farads} -body {
+    set wiring [sizing::read_wiring $wiring_file]
+    lmap name {in_out in out load_source} {format %.4g [expr {[dict get $wiring $name] * 1e15}]}
+} -result {8 30 45 260}
+test wiring-missing {a missing wiring file fails} -body {
+    refused {sizing::read_wiring [file join [configure -tmpdir] none_wiring.tcl]} "sizing: no wiring file at *none_wiring.tcl"
+} -result refused
+test wiring-garbled {a figure with a unit fails} -body {
+    refused {sizing::read_wiring [file join $root tests cases core_wiring_garbled.tcl]} \
+        "sizing: csa_wiring::in in * is '30fF', not a number"
+} -result refused
+test wiring-missing-variable {a wiring file without M4's drain fails} -body {
+    refused {sizing::read_wiring [file join $root tests cases core_wiring_missing.tcl]} \
+        "sizing: * defines no csa_wiring::load_source"
+} -result refused
+test wiring-negative {a negative capacitance fails} -body {
+    refused {sizing::read_wiring [wiring_file negative_wiring.tcl 8.65 27.90 -45.26 265.62]} \
+        "sizing: csa_wiring::out in * is -45.26 fF, not a positive capacitance"
+} -result refused
+test wiring-zero {a zero capacitance fails} -body {
+    refused {sizing::read_wiring [wiring_file zero_wiring.tcl 0 27.90 45.26 265.62]} \
+        "sizing: csa_wiring::in_out in * is 0 fF, not a positive capacitance"
+} -result refused
+test wiring-broken {a wiring file that does not load fails} -body {
+    set path [file join [configure -tmpdir] broken_wiring.tcl]
+    set channel [open $path w]
+    puts $channel "namespace eval csa_wiring \{\n    variable in_out 8.65"
+    close $channel
+    refused {sizing::read_wiring $path} "sizing: * does not load: *"
+} -result refused
 
 # Tables that are missing or garbled
 test sizing-table-missing {a missing table fails} -body {
@@ -145,5 +228,8 @@ test limits-without-row {a specification without the settling row fails} -body {
 } -result refused
 
 file delete -force [file join [configure -tmpdir] weak_tables] [file join [configure -tmpdir] weak_sizing] \
-    [file join [configure -tmpdir] header.csv] [file join [configure -tmpdir] partial.toml]
+    [file join [configure -tmpdir] header.csv] [file join [configure -tmpdir] partial.toml] \
+    [file join [configure -tmpdir] wide_sizing] [file join [configure -tmpdir] wide_wiring.tcl] \
+    [file join [configure -tmpdir] negative_wiring.tcl] [file join [configure -tmpdir] zero_wiring.tcl] \
+    [file join [configure -tmpdir] broken_wiring.tcl]
 cleanupTests

@@ -184,7 +184,7 @@ proc layout::draw_tracks {{extend {}}} {
 # Draw the primitives
 # Keep in's bus off vcp, vfb's bus off out and M4's drain behind a vss shield, because charge on vcp, vfb and ibias comes back as a tail on out.
 set cell(m1) [grove::cascode p [layout::size m1 W] [layout::size m1 L] [layout::size m1 fingers] [layout::size m1 mult] [layout::size m2 L] 1 {g d m gc}]
-set cell(m3) [grove::transistor n [layout::size m3 W] [layout::size m3 L] [layout::size m3 fingers] [layout::size m3 mult] {d s g}]
+set cell(m3) [grove::transistor n [layout::size m3 W] [layout::size m3 L] [layout::size m3 fingers] [layout::size m3 mult] {d s g} 1]
 set cell(mirror) [grove::mirror n [layout::size m4 W] [layout::size m4 L] [layout::size m4 fingers] \
     [list $csa::reference_units [layout::size m4 units] $csa::cascode_units $csa::replica_units] 3 {ref out2 out3 vss out1}]
 set cell(cf) [grove::mimarray [layout::size cf W] [layout::size cf L] [layout::size cf fingers] [layout::size cf mult]]
@@ -197,7 +197,7 @@ foreach {label device polarity} {
     replica_input replica_input p  replica_feedback replica_feedback p
 } {
     set cell($label) [grove::transistor $polarity [layout::size $device W] [layout::size $device L] \
-        [layout::size $device fingers] [layout::size $device mult]]
+        [layout::size $device fingers] [layout::size $device mult] {g s d} [expr {$polarity eq "n"}]]
 }
 
 # Draw the bypass capacitors as gate-capacitor rows of two rows each
@@ -264,6 +264,7 @@ set band [grove::ring_band 1]
 
 # Place M3 and the vcn stack under the channel and the load mirror under them
 # Keep M3's stubs off the mirror, whose gate runs under every row.
+# The NMOS devices here are drawn with taps under their rails, because no ring or mirror tap lies within the 15 um of LU.2.
 set nmos [list m3 vcn_diode vcn_middle vcn_bottom]
 set nmos_box [layout::row $nmos 0 [expr {-$gap - [layout::height $nmos]}] $gap]
 set mirror_box [layout::row mirror 0 [expr {[lindex $nmos_box 1] - $gap - [layout::height mirror]}] 0]

@@ -7,6 +7,6 @@ namespace eval csa_wiring {
 
     # Wiring of in, out and M4's drain to all other nets, in fF
     variable in 23.95
-    variable out 41.51
-    variable load_source 258.82
+    variable out 41.52
+    variable load_source 259.00
 }

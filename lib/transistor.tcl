@@ -24,15 +24,19 @@ proc grove::transistor_row {fingers mult L} {
 
 # Draw the transistor
 # Give the buses from the devices up, so that two nets that must not couple are kept apart.
+# Tap the body under the rail where taps is 1, for a device that stands too far from any ring.
 
-proc grove::transistor {polarity W L fingers mult {buses {g s d}}} {
+proc grove::transistor {polarity W L fingers mult {buses {g s d}} {taps 0}} {
     grove::transistor_check $polarity $W $L $fingers $mult $buses
-    set name [grove::cell_name transistor_$polarity W$W L$L F$fingers M$mult {*}[grove::bus_suffix $buses {g s d}]]
+    if {$taps ni {0 1}} {
+        error "taps: '$taps' is neither 0 nor 1"
+    }
+    set name [grove::cell_name transistor_$polarity W$W L$L F$fingers M$mult {*}[grove::bus_suffix $buses {g s d}] {*}[expr {$taps ? "T" : ""}]]
     if {[grove::exists $name]} {
         return $name
     }
     set segments [grove::transistor_row $fingers $mult $L]
     grove::new_cell $name
-    grove::remember $name [grove::fet_row $polarity $W $segments $buses b]
+    grove::remember $name [grove::fet_row $polarity $W $segments $buses b [dict create taps $taps]]
     return $name
 }

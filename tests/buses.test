@@ -28,6 +28,10 @@ test order-empty {an empty order is refused} -body {
 test transistor-order {the transistor's check refuses an unknown bus} -body {
     refused {grove::transistor_check p 0.42 4 1 1 {s g b}} "buses: 'b' is not a bus of this primitive*"
 } -result refused
+test transistor-taps {the transistor refuses a taps flag other than 0 or 1} -body {
+    source [file join $root lib transistor.tcl]
+    refused {grove::transistor n 4 2 13 1 {d s g} 2} "taps: '2' is neither 0 nor 1"
+} -result refused
 
 # Orders of the mirror
 test mirror-devices-one {a mirror of one output has the buses ref and out} -body {

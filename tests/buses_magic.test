@@ -99,6 +99,9 @@ test mirror-shield-single-row {a single row with a shield gets risers and no net
     set nodes [lsort [lmap {line node} [regexp -all -inline -line {^node "([^"]*)"} [coupled $cell]] {set node}]]
     list [dict keys [dict get [grove::outline $cell] risers]] $nodes
 } -result {{vss ref out} {out ref}}
+test transistor-taps-same-devices {a transistor with taps under its rail extracts the same devices} -body {
+    expr {[device_nets [grove::transistor n 4 2 3 1 {d s g} 1]] eq [device_nets [grove::transistor n 4 2 3 1 {d s g}]]}
+} -result 1
 test cascode-same-devices {a reordered cascode extracts the same devices} -body {
     expr {[device_nets [grove::cascode p 4 0.5 4 1 4 1 {g d m gc}]] eq [device_nets [grove::cascode p 4 0.5 4 1 4 1]]}
 } -result 1

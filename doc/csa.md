@@ -52,13 +52,16 @@ cells/csa.tcl draws each device below with the bus order and the well that the t
 
 | Device | Primitive | Bus order | Well or body | Why |
 |---|---|---|---|---|
-| Mf | transistor p | s g d | a vdd well | `in` and `out` sit on s and d, and any capacitance between them adds to Cf |
-| M3 | transistor n | d g s | the substrate | `out` and M4's drain sit on d and s |
-| Reference, M4 and sinks | mirror n of {5 100 2 1} in 3 rows | ref out2 out3 out1 | the substrate | M4's drain, out1, stands outermost beside the replica sink vfb, and the gate bus nearest the devices beside the cascode reference sink |
+| M1 and M2 | cascode p | g d m gc | a vdd well | `in` on g lies beside `out` on d, where its capacitance adds to Cf, and away from vcp on gc |
+| Mf | transistor p | g s d | a vdd well | vfb on g lies beside `in` and away from `out` on d |
+| M3 | transistor n | d s g | the substrate | `out` on d lies beside M4's drain on s, a low-impedance node, and away from vcn on g |
+| Reference, M4 and sinks | mirror n of {5 100 2 1} in 3 rows | ref out2 out3 vss out1 | the substrate | M4's drain, out1, stands outermost behind a shield bus on vss |
 | Level shift | transistor p | g s d | its own well tied to vcp_reference | its body is on its source |
 | Follower | transistor p | g s d | its own well tied to vcp | its body is on its source |
-| Bypass capacitors | gatecap p, 44, 22 and 22 fingers of 4/8 um, each in 2 rows | g and b | b on vdd, tapped under every rail | a gate-capacitor row has no s or d bus and no dummies |
-| Every other PMOS | transistor p or cascode p | the default | a vdd well | its body is on vdd |
+| Bypass capacitors | gatecap p, 66, 22 and 22 fingers of 4/8 um, each in 2 rows | g and b | b on vdd, tapped under every rail | a gate-capacitor row has no s or d bus and no dummies |
+| Every other PMOS | transistor p | the default | a vdd well | its body is on vdd |
+
+The orders keep `out` and M4's drain away from the nodes that recover slowly, ibias, vfb, vcp and the shift node. Charge that the output's swing puts on one of them comes back as a tail on `out`. In scratch runs of earlier merged extractions outside the repository, 1.94 fF between `out` and vfb alone took settle_ns at tt from 133 to 316 ns, and turning the couplings of M4's drain to the shift node and to ibias into capacitance to vss, as a shield does, took ss_cold_3v0_low from 296 to 112 ns. A bus order in the mirror may name the rail's net once, vss here, and the mirror then draws a shield bus there that joins the rail on the rail's riser.
 
 tests/buses_magic.test draws each device of the table's first three rows in both orders and extracts them in Magic. Its run in `bash .ci/run` on a clean clone of commit b36e8b7 gave these couplings.
 
@@ -83,9 +86,9 @@ cells/csa.tcl draws the whole CSA from the library's primitives at the sizes of 
 
 | Band, from the bottom | Blocks, from the left | Why |
 |---|---|---|
-| NMOS | M3, the vcn diode and the two vcn stack devices | they have no taps of their own, and the outer p-tap ring below and the mirror's rail taps above keep them within reach of a tap |
-| NMOS | the load mirror, 108 units of 4/8 um in 3 rows | one common-centroid array with its end dummies and a tap under every rail |
-| Channel | 17 metal3 tracks, one a net, `in` at the top and `out` at the bottom | every net crosses the channel once, and `in` and `out` lie 15 tracks apart with vdd and vss between them |
+| NMOS | the load mirror, 108 units of 4/8 um in 3 rows | one common-centroid array with its end dummies and a tap under every rail, at the bottom, so that no stub crosses its gate |
+| NMOS | M3, the vcn diode and the two vcn stack devices | their stubs reach the channel without crossing the mirror, and the mirror's rail taps just below keep them within reach of a tap |
+| Channel | 17 metal3 tracks, one a net, in 20 slots, ibias at the bottom under vss and `in` at the top | every net crosses the channel once, ibias and vfb lie below `out`, so that `out`'s stubs from the PMOS band never cross them, and free slots beside `out` and under `in` keep their neighbours 1.06 um away |
 | PMOS | the MIM array, M1 and M2 with Mf in an n-tap ring on vdd inside a p-tap ring on vss, the level shift in a well on vcp_reference, the follower in a well on vcp, and the stack diodes in a ring on vdd | Cf, M1's gate and Mf's source sit together at the left end, where `in` stays short |
 | PMOS | the stack tops, the replica and the bypass capacitors in one ring on vdd | the long 20 um devices and the gate-capacitor rows fill the width of the mirror |
 

@@ -55,26 +55,29 @@ You find the design values at the top of sizing/size_csa.tcl. The limits come fr
 |---|---|
 | Q = 25 fC, swing 1 V | slewing |
 | Cin = 100 fF, CL = 250 fF, Cf = 25 fF | loop gain |
+| the wiring of design/csa_wiring.tcl | Cf centring, loop gain and settling |
 | I(M1) = 10 uA | slewing and gm |
-| 0.1 % band, 60 degrees of phase margin | linear settling |
-| two Cf units, 0.5 fF of in to out wiring | Cf centring, the wiring taken from the extracted tc_mimarray |
+| 0.1 % band | linear settling at each M1's own predicted margin |
+| two Cf units | Cf centring |
 | mirror unit of 0.1 uA, 5 units in the reference | M4 |
 
-1. **Settling budget.** Slewing 1 V into 275 fF at 10 uA takes 27.5 ns, which leaves 122.5 ns of the 150 ns. A two-pole loop at 60 degrees settles to 0.1 % within 8.30/wu of its envelope, so the loop needs f_u of 10.79 MHz. The tutorial's single pole over the whole time would ask 7.33 MHz.
-2. **M1.** With Cgs = 0.1 (Cf + Cin) the loop needs gm of at least 100.8 uS. The script then tries every length and every even finger count and keeps the one with the largest gm times feedback factor over CLtot at its worst hot corner, taking Cf at its low corner. A short M1 wins, because Cgg lowers the feedback factor faster than gm rises.
+The sizing takes its wiring from design/csa_wiring.tcl, which `make wiring` writes from the merged extraction with checks/wiring.tcl. The in to out term is cf_eff_ff of the extraction less that of the schematic at tt, and the file also gives the wiring of `in`, `out` and M4's drain to all other nets. tests/wiring.test fails when the committed file lies more than 1 % from the built one, so you rerun `make wiring`, copy the file and size again after a layout change. The figures below are from `make sizing` on the committed file, 8.54 fF from `in` to `out`, 23.95 fF on `in`, 41.51 fF on `out` and 258.82 fF on M4's drain, at commit d5dcc1a.
+
+1. **Settling budget.** The loop sees 123.95 fF on `in` and 291.51 fF on `out`. Slewing 1 V into 316.5 fF at 10 uA takes 31.7 ns, which leaves 118.3 ns of the 150 ns. The script does not hold the loop to the envelope of a 60 degree margin, which would ask 11.17 MHz. It times each M1 candidate in step 2 by the two-pole settling at that candidate's own predicted margin, because the loop's margin comes out near 78 degrees.
+2. **M1.** The script tries every length and every even finger count and ranks them by gm times feedback factor over CLtot at their worst hot corner, taking Cf at its low corner with the wiring. It then times the candidates from the fastest down, each with the M2 that step 3 would give it, and keeps the first that settles within the row at every hot corner. A short M1 wins, because Cgg lowers the feedback factor faster than gm rises.
 
    | L of M1 | Best fingers | gm | Cgg | beta | f_u at ss_hot |
    |---|---|---|---|---|---|
-   | 0.5 um | 10 | 142.8 uS | 23.5 fF | 0.143 | 12.18 MHz |
-   | 0.6 um | 8 | 134.1 uS | 24.6 fF | 0.142 | 11.34 MHz |
-   | 0.8 um | 8 | 129.7 uS | 35.2 fF | 0.133 | 10.22 MHz |
-   | 1 um | 8 | 123.2 uS | 45.9 fF | 0.124 | 9.08 MHz |
-   | 2 um | 8 | 88.7 uS | 100.2 fF | 0.094 | 4.92 MHz |
+   | 0.5 um | 10 | 142.8 uS | 23.5 fF | 0.131 | 9.60 MHz |
+   | 0.6 um | 8 | 134.1 uS | 24.6 fF | 0.130 | 8.95 MHz |
+   | 0.8 um | 10 | 135.5 uS | 43.2 fF | 0.118 | 8.15 MHz |
+   | 1 um | 10 | 130.0 uS | 56.4 fF | 0.110 | 7.31 MHz |
+   | 2 um | 10 | 96.7 uS | 122.2 fF | 0.083 | 4.10 MHz |
 
-   The script stops with an error when no M1 reaches the needed f_u.
-3. **Loop gain.** A static error of 0.5 % needs a loop gain of 199. The script aims at three times that, because the first check found the schematic's loop gain three to four times below the tables' figure (section First check). M2 shares M1's fingers and gets the shortest L whose upper side gives twice the aim with its pole above 21.1 MHz. M4 gets the shortest unit that copies the reference within 0.5 % and, with M3, gives the lower side twice the aim. M3 gets the fewest fingers with gm/ID of at least 13.3 and gm/gds of at least 500 at every hot corner.
+   M1 at 10 fingers of 4/0.5 um is predicted to settle in 120.2 ns at fs_hot with a margin of 77.9 degrees. The script stops with an error when no candidate settles within the row.
+3. **Loop gain.** A static error of 0.5 % needs a loop gain of 199. The script aims at three times that, because the first check found the schematic's loop gain three to four times below the tables' figure (section First check). M2 shares M1's fingers and gets the shortest L whose upper side gives twice the aim with its pole above 16.6 MHz. M4 gets the shortest unit that copies the reference within 0.5 % and, with M3, gives the lower side twice the aim. M3 gets the fewest fingers with gm/ID of at least 13.3 and gm/gds of at least 500 at every hot corner.
 4. **Hot corners.** Steps 2 and 3 use the tt_hot, ss_hot, ff_hot and fs_hot tables. The script then predicts each corner of the first check.
-5. **Cf centring.** The script reads the MIM terms of the three capacitor corners from the kit and picks the square plate on the 5 nm grid that leaves the same room to both edges of the 32 to 48 mV/fC window. Two plates of 2.355 um with the wiring give 21.18 fF low, 25.60 fF nominal and 30.65 fF high, a gain of 32.63 to 47.22 mV/fC, 1.6 % inside each edge.
+5. **Cf centring.** The script reads the MIM terms of the three capacitor corners from the kit and picks the square plate on the 5 nm grid that leaves the same room to both edges of the 32 to 48 mV/fC window, with the in to out wiring added to every corner. Two plates of 1.910 um with 8.54 fF of wiring give 22.29 fF low, 25.51 fF nominal and 29.25 fF high, a gain of 34.19 to 44.87 mV/fC, 6.97 % inside the top edge and 6.83 % inside the bottom.
 
 6. **Bias network.** The script sizes the bias network at tt from the tt and tt_body tables and predicts its operating point. The copies of M2 in the vcp reference stack run at M2's current per square, which makes them 4/20 um at 0.2 uA. The replica's copy of M1 has the fingers that put it at a fiftieth of M1's density, 5 fingers at 0.1 uA, and Mf's copies carry 2 nA each, which makes 50 of them. The triode lengths of the two stacks, the level shift, the follower's three copies and the bypass capacitors are fixed in the script from flat ngspice decks of the same devices, which are not kept in the repository. The comments beside them give the reasons. The script predicts the levels, each device's margin as VDS less 2/(gm/ID), and Rf as UT over Mf's saturation current, with both bodies on vdd and the threshold shift taken linearly between the tt and tt_body tables. It stops with an error when the predicted Rf Cf falls below 50 us. tests/csa_bias.test compares the predictions with the simulated schematic at tt. Of the 15 margins, 14 agree within 20 %, and M2's is 21 % low. Rf is predicted at 6.63 GOhm against 10.98 GOhm simulated, a listed miss. Both are from `tclsh tests/run.tcl` at commit b205a74. doc/csa.md describes the bias network and its figures.
 
@@ -87,7 +90,7 @@ You find the design values at the top of sizing/size_csa.tcl. The limits come fr
 | M3 | nfet_g5v0d10v5 | 13 fingers of 4/2 um | 10 uA |
 | M4 | nfet_g5v0d10v5 | 100 mirror units of one 4/8 um finger | 10 uA |
 | Reference | nfet_g5v0d10v5 | 5 mirror units | 0.5 uA |
-| Cf | cap_mim_m3_1 | 2 units of 2.355 by 2.355 um | |
+| Cf | cap_mim_m3_1 | 2 units of 1.910 by 1.910 um | |
 
 ## First check
 
@@ -95,12 +98,12 @@ sizing/check_core.tcl simulates the sized core on the kit's models at tt, tt_hot
 
 | Corner | Settling, predicted | Settling, simulated | Static error, predicted | Static error at 1, 10, 25 fC | Gain, predicted | Gain at 25 fC |
 |---|---|---|---|---|---|---|
-| tt | 76.0 ns | 135.0 ns | 0.056 % | 0.27, 0.24, 0.23 % | 48.34 mV/fC | 48.25 mV/fC |
-| tt_hot | 85.8 ns | 147.6 ns | 0.063 % | 0.37, 0.30, 0.27 % | 48.33 mV/fC | 48.23 mV/fC |
-| fs_hot | 86.3 ns | 145.7 ns | 0.063 % | 0.47, 0.34, 0.28 % | 48.33 mV/fC | 48.23 mV/fC |
-| ff_hot | 86.3 ns | 148.5 ns | 0.067 % | 0.43, 0.33, 0.29 % | 48.33 mV/fC | 48.22 mV/fC |
+| tt | 108.2 ns | 164.2 ns | 0.061 % | 0.27, 0.25, 0.23 % | 44.84 mV/fC | 44.77 mV/fC |
+| tt_hot | 120.1 ns | 180.0 ns | 0.069 % | 0.37, 0.31, 0.28 % | 44.84 mV/fC | 44.75 mV/fC |
+| fs_hot | 120.2 ns | 177.5 ns | 0.068 % | 0.47, 0.34, 0.29 % | 44.84 mV/fC | 44.74 mV/fC |
+| ff_hot | 120.1 ns | 180.9 ns | 0.074 % | 0.43, 0.34, 0.29 % | 44.84 mV/fC | 44.74 mV/fC |
 
-Every corner settles within 150 ns, with 1.5 ns to spare at ff_hot, and every static error is inside 0.5 %. The gain is above 48 mV/fC because the schematic has no in to out wiring, and Cf is centred with 0.5 fF of it. The settling rows of the specification stay pending until the step bench runs on the whole CSA.
+The figures are from `make core-check` at commit d5dcc1a, with the wiring of design/csa_wiring.tcl in the deck, `in` and `out` to ground, 8.54 fF between them and 258.82 fF on M4's drain. With that wiring the check settles in 164 to 181 ns and misses the 150 ns row at every corner, while the drawn CSA's merged extraction, which carries the same wiring and the real bias network, settles in 86 to 145 ns (doc/csa.md, section Results after extraction). Why the check's ideal bias settles slower than the drawn bias network is not isolated. The check is a sizing aid, and the sign-off judges the extraction.
 
 | Corner | Quiescent out | I(M1) | Saturation margin M1, M2, M3, M4 |
 |---|---|---|---|
@@ -124,7 +127,7 @@ tests/sizing_check.test compares each prediction with the check, settling within
 
 | Figure | Prediction against check | Cause |
 |---|---|---|
-| Settling | 41 to 44 % short | the two-pole model leaves out the mirror gate's tail and the end of slewing, and the predicted 74 degrees settle faster than the 60 degrees of the budget |
+| Settling | 32 to 34 % short | the two-pole model leaves out the mirror gate's tail and the end of slewing, and holding the mirror's gate in the check closed only part of the gap |
 | Static error | a quarter or less of the simulated one | gds taken at 1 V, and no body effect, since the tables hold VSB = 0 |
 | Mirror current | 10 uA against 9.68 to 9.82 uA | M4's unit gain at its 0.22 V is well below the table's at 1 V, so the copy error is 2 to 3 % rather than under 0.5 % |
 

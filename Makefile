@@ -85,9 +85,9 @@ doc/sizing/%.png: $(BUILD)/gmid/plots/%.png
 	@mkdir -p $(@D)
 	cp $< $@
 
-# Step the schematic at tt through signoff and plot the run
-doc/csa/step_tt.png: benches/step.sp benches/step.tcl benches/step_plot.tcl signoff/csa.toml $(XSCHEM_NETLIST_DIR)/csa.spice
-	signoff sim signoff/csa.toml step --corner tt --schematic --samples 0
+# Step the merged extraction at tt through signoff and plot the run
+doc/csa/step_tt.png: benches/step.sp benches/step.tcl benches/step_plot.tcl signoff/csa.toml $(BUILD)/extraction/csa_merged.spice
+	signoff sim signoff/csa.toml step --corner tt --samples 0
 	tclsh benches/step_plot.tcl $(BUILD)/signoff/csa.sim.step/spec/step/tt $@
 
 # Render the CSA's floorplan from its GDS with KLayout's Python module

@@ -51,7 +51,7 @@ proc step_plot::plot {folder png} {
     set lines [list \
         "set terminal pngcairo size 800,720 font 'sans,11'" \
         "set output '$png'" \
-        "set multiplot layout 2,1 title 'CSA schematic, charge step at tt'" \
+        "set multiplot layout 2,1 title 'CSA merged extraction, charge step at tt'" \
         "set grid" \
         "set key bottom right noenhanced" \
         "set xrange \[-20:[expr {1e9 * $window}]\]" \

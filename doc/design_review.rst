@@ -16,12 +16,12 @@ The plan of the CSA was read for failures before design work began, and a second
      - With 8 uA in M1, 0.1 % settling at 25 fC misses 150 ns at the hot corners, because slewing alone takes about 36 ns and a longer M1 lowers the feedback factor faster than it raises gm.
      - high
      - M1 gets 10 uA and the bias network 1.2 uA. The sizing splits the settling time into slewing and linear settling at 60 degrees of phase margin, picks M1 for the largest gm times feedback factor, sizes at the hot corners and stops when no size reaches the requirement.
-     - Partly built. sizing/size_csa.tcl splits the budget and stops when no M1 reaches the needed f_u (tests/sizing.test, with a weak device's tables). The first check of the sized core with ideal bias settles in 135.0 to 148.5 ns at tt, tt_hot, fs_hot and ff_hot with low capacitors (doc/sizing.md). The sizing's own settling prediction is 41 to 44 % short of that, a listed miss. The whole CSA with its bias network is not built yet (pending row csa:spec:settling*).
+     - Built. sizing/size_csa.tcl splits the budget with the extracted wiring and stops when no M1 candidate settles within the row (tests/sizing.test, with a weak device's tables). The drawn CSA's merged extraction settles in 86.4 to 144.8 ns over the 16 corners and 105.6 to 112.0 ns over the 30 samples (doc/csa.md). The check of the sized core with ideal bias and the same wiring settles in 164 to 181 ns, and the sizing's own prediction is 32 to 34 % short of that check, a listed miss (doc/sizing.md).
    * - R2
      - The MIM edge term spreads small units by more than the 1.5 ratio that the 32 to 48 mV/fC window allows, so the gain leaves the window at the ff corners.
      - high
      - Cf is two large units of about 2.4 um, whose spread fits the window, and the sizing centres Cf including the in to out wiring near 25.6 fF.
-     - Partly built. The sizing centres two 2.355 um units with 0.5 fF of wiring at 21.18 to 30.65 fF, a gain of 32.63 to 47.22 mV/fC, and tests/sizing.test runs the centring with the corners in both orders and with windows just wider and just narrower than the spread. The charge_gain rows wait for the CSA (pending row csa:spec:charge_gain*).
+     - Built. The sizing centres two 1.910 um units with the 8.54 fF of measured wiring at 22.29 to 29.25 fF, a gain of 34.19 to 44.87 mV/fC, and tests/sizing.test runs the centring with the corners in both orders and with windows just wider and just narrower than the spread. After extraction charge_gain reads 34.13 to 44.94 mV/fC (section L1).
    * - R3
      - Shortening M1 alone to 0.5 um hardly moves the static error, because the cascode M2 shields M1's output resistance, so the short_input fault may not fail.
      - high
@@ -86,7 +86,7 @@ The feasibility run changed the current budget, the mirror's interface, the repl
      - A replica of Mf at the same density as M1 gives Rf of only a few megaohms, far below the 2 GOhm that Rf Cf of 50 us needs.
      - high
      - The replica runs a copy of M1 at a fiftieth of M1's density over 50 copies of Mf, so Mf carries picoamperes. The supply bench prints rf_gohm, and the project's rows hold it at 2 GOhm or more at every corner and sample.
-     - Built on the schematic. signoff sim of the supply bench gives 6.97 to 12.69 GOhm over the 14 corners and 6.89 to 22.28 GOhm over the 30 mismatch samples, so Rf Cf is at least 173 us (doc/csa.md). The rows stay pending until the layout exists.
+     - Built on the schematic. signoff sim of the supply bench gives 6.97 to 12.69 GOhm over the 14 corners and 6.89 to 22.28 GOhm over the 30 mismatch samples, so Rf Cf is at least 173 us (doc/csa.md). After extraction the rows read 7.09 GOhm and 5.77 GOhm at worst and are met (doc/csa.md, section Results after extraction).
    * - C3
      - With M1 already at the kit's shortest L, the short_input patch changes nothing unless it shortens M2 too.
      - high
@@ -141,7 +141,7 @@ The charge step of the drawn schematic and the CSA's cells drawn with the librar
      - Re-simulating the per-finger extracted netlist overruns the sign-off budget.
      - high
      - One transient a charge, one held staircase, and the extracted step run timed before the bench is fixed.
-     - Built. The sign-off runs on Magic's extraction with identical parallel fingers merged, 36 devices (checks/merge_fingers.tcl, signoff's extracted key), whose step at tt lay within 0.0073 % of the per-finger netlist's in every figure and took 5.3 s against 58.5 s (tests/merged_extracted.test in `bash .ci/run` at commit a6786c0). A step run on the merged extraction at ss_cold_3v0 took 6.8 s on one core at commit d5dcc1a. SIGNOFF_TIME_PLACEHOLDER
+     - Built. The sign-off runs on Magic's extraction with identical parallel fingers merged, 36 devices (checks/merge_fingers.tcl, signoff's extracted key), whose step at tt lay within 0.075 % of the per-finger netlist's in every figure but inl_pct, a near-zero figure 0.257 % apart and a listed miss, and took 4.8 s against 61.3 s (tests/merged_extracted.test in `bash .ci/run` at commit 9e47c4f). A step run on the merged extraction at ss_cold_3v0 took 6.8 s on one core at commit d5dcc1a, whose circuit differs from 9e47c4f only by the NMOS band's taps. In `bash .ci/run` on a clean clone of the same commit, limited to two cores, the spec check took 157 s and the faults 262 s, and the whole run 12 min 2 s.
    * - L4
      - No primitive ties a well to a net other than vdd.
      - medium

@@ -109,44 +109,46 @@ In `bash .ci/run` on a clean clone of commit c3882d9 the check found the input d
 
 ### Extraction for the sign-off
 
-Magic extracts every finger as a device of its own, 369 devices against 25 in the schematic, and a step run then took 65.8 s at tt and 64.5 s at ss_cold_3v0 in `signoff sim` at commit b613d47. `make extracted` therefore extracts the layout flat in Magic with cells/csa_extract.tcl, and checks/merge_fingers.tcl joins identical parallel fingers into one device with their count as mult and m, as the schematic's devices have. The result, build/extraction/csa_merged.spice, has 36 devices and keeps every wiring capacitance, and signoff/csa.toml signs the CSA off on it with the `extracted` key. tests/merged_extracted.test steps both netlists at tt. In `bash .ci/run` on a clean clone of commit a6786c0 every figure of the step lay within 0.0073 % of the per-finger netlist's, and the step took 5.3 s against 58.5 s.
+Magic extracts every finger as a device of its own, 391 devices against 25 in the schematic today, and a step run on the per-finger netlist of 369 devices took 65.8 s at tt and 64.5 s at ss_cold_3v0 in `signoff sim` at commit b613d47. `make extracted` therefore extracts the layout flat in Magic with cells/csa_extract.tcl, and checks/merge_fingers.tcl joins identical parallel fingers into one device with their count as mult and m, as the schematic's devices have. The result, build/extraction/csa_merged.spice, has 36 devices and keeps every wiring capacitance, and signoff/csa.toml signs the CSA off on it with the `extracted` key. tests/merged_extracted.test steps both netlists at tt and asks every figure within 0.2 %. In `bash .ci/run` on a clean clone of commit 9e47c4f the gains, static errors, settle_ns and cf_eff_ff lay within 0.075 % of the per-finger netlist's, and inl_pct, 0.00213 %, lay 0.257 % away, a listed miss. The step took 4.8 s against 61.3 s.
 
 ### Area and wiring
 
-signoff gives csa.area_um2 = 38,116 um2, against the 20,000 um2 of the area stretch row, and the LEF is 377.49 by 100.48 um. tests/wiring_extracted.test sums the extraction's wiring capacitance on each net, which the schematic lacks, and steps both netlists at tt. Its run in the same `bash .ci/run` gave these figures.
+The LEF is 376.08 by 104.38 um. tests/wiring_extracted.test sums the extraction's wiring capacitance on each net, which the schematic lacks, and steps both netlists at tt. Its run in `bash .ci/run` on a clean clone of commit 9e47c4f gave these figures.
 
 | Node | Wiring on the extracted netlist |
 |---|---|
-| `in` | 35.87 fF |
-| `out` | 59.98 fF |
-| M4's drain | 271.81 fF |
-| vcp | 143.34 fF |
+| `in` | 32.48 fF, 8.53 fF of it to `out` |
+| `out` | 50.06 fF, 8.53 fF of it to `in` |
+| M4's drain | 259.00 fF, 181.89 fF of it to vss and its shield bus, and 29.03 fF to ibias |
+| vcp | 140.02 fF |
 
-cf_eff_ff reads 27.8914 fF on the extracted netlist and 25.1125 fF on the schematic, 2.7789 fF apart, against 2.7741 fF of wiring between `in` and `out`. The sizing centred Cf for 0.5 fF of such wiring.
+cf_eff_ff reads 25.5256 fF on the extracted netlist and 16.9869 fF on the schematic, 8.5388 fF apart, against 8.5340 fF of wiring between `in` and `out`. `make wiring` writes that difference into design/csa_wiring.tcl, and the sizing centres Cf on it (doc/sizing.md). `out` couples to vfb by 0.689 fF, to ibias by 0.102 fF and to the shift node by less than 1 aF, and tests/wiring_extracted.test holds each under 1 fF.
 
 ### Results after extraction
 
-Made by `signoff run signoff/csa.toml` at commit 7578aa0, every bench on the merged extraction. The run at a6786c0 gave the same figures.
+The sign-off judges every bench on the merged extraction. The extracted column is from `signoff run signoff/csa.toml` in `bash .ci/run` on a clean clone of commit 9e47c4f, which ended SIGNOFF PASS. The schematic column is from `signoff sim signoff/csa.toml BENCH --schematic` for each bench on the same commit.
 
-| Row | Limit | Worst after extraction | Where | Status |
-|---|---|---|---|---|
-| charge_gain | 32 to 48 mV/fC | 30.30 mV/fC, and 42.65 at the other end | ss_hot | missed at the high-capacitor corners, 9 of 48 values |
-| settling | 150 ns | 633.7 ns, and 387.8 ns at best | ss_cold_3v0_low | missed at every corner |
-| static_error | 0.5 % | 0.331 % | ff_hot_3v6 | met |
-| phase_margin | 60 degrees | 78.70 degrees | ss_cold | met |
-| supply_current | 12 uA | 11.585 uA | ss_hot | met |
-| enc | 200 e | 42.94 e | ss_hot | met |
-| feedback_resistance | 2 GOhm | 7.09 GOhm | ss_cold | met |
-| startup | 10 mV | 2.65 mV | ss_hot | met |
-| charge_gain_mc | 32 to 48 mV/fC | 35.73 to 35.95 mV/fC | samples 23 and 2 | met |
-| settling_mc | 150 ns | 505.9 ns, and 498.5 ns at best | sample 26 | missed on every sample |
-| static_error_mc | 0.5 % | 0.214 % | sample 11 | met |
-| phase_margin_mc | 60 degrees | 80.26 degrees | sample 15 | met |
-| supply_current_mc | 12 uA | 11.854 uA | sample 24 | met |
-| enc_mc | 200 e | 39.97 e | sample 26 | met |
-| feedback_resistance_mc | 2 GOhm | 6.06 GOhm | sample 24 | met |
+| Row | Limit | Schematic | Where | After extraction | Where | Status |
+|---|---|---|---|---|---|---|
+| charge_gain | 32 to 48 mV/fC | 48.19 to 72.82 mV/fC | ss_hot_low | 34.13 to 44.94 mV/fC | ss_hot | met |
+| settling | 150 ns | 3050 ns, the output clipped | ff_hot_3v0 | 144.8 ns | ff_hot_3v0 | met |
+| static_error | 0.5 % | 9.05 %, the output clipped | ss_cold_3v0_low | 0.217 % | ff_hot_3v6 | met |
+| phase_margin | 60 degrees | 77.90 degrees | ss_cold | 78.53 degrees | ss_cold | met |
+| supply_current | 12 uA | 11.586 uA | ss_hot | 11.585 uA | ss_hot | met |
+| enc | 200 e | 34.46 e | ss_hot | 40.33 e | ss_hot | met |
+| feedback_resistance | 2 GOhm | 6.97 GOhm | ss_cold | 7.09 GOhm | ss_cold | met |
+| startup | 10 mV | 0.55 mV | ss_hot | 1.91 mV | sf_hot | met |
+| charge_gain_mc | 32 to 48 mV/fC | 58.58 to 59.33 mV/fC | sample 1 | 39.05 to 39.34 mV/fC | sample 8 | met |
+| settling_mc | 150 ns | 142.8 ns | sample 1 | 112.0 ns | sample 10 | met |
+| static_error_mc | 0.5 % | 0.149 % | sample 5 | 0.137 % | sample 28 | met |
+| phase_margin_mc | 60 degrees | 79.80 degrees | sample 20 | 79.90 degrees | sample 23 | met |
+| supply_current_mc | 12 uA | 11.787 uA | sample 28 | 11.891 uA | sample 23 | met |
+| enc_mc | 200 e | 32.18 e | sample 2 | 37.75 e | sample 28 | met |
+| feedback_resistance_mc | 2 GOhm | 6.89 GOhm | sample 5 | 5.77 GOhm | sample 24 | met |
 
-The charge gain misses because Cf is not re-centred for the 2.78 fF of wiring. The settling miss comes from the wiring on ibias, the mirror's gate. In `bash .ci/run` on a clean clone of commit db99149, tests/wiring_extracted.test stepped the merged extraction at tt as it is, 501.8 ns, and with the 183.39 fF of wiring between ibias and other nets left out, 111.2 ns. Charge that the output's swing puts on ibias leaves only through the reference diode, over about a microsecond, and M4 and the bias sinks follow it. In scratch runs of the merged extraction outside the repository, ibias coupled to the output by 1.344 fF, to vcn by 33.37 fF and to M4's drain by 30.05 fF, and leaving out each of these alone gave 307, 477 and 483 ns, all three together 111 ns. The vcn track lies beside the ibias track in the channel, and M4's drain strips cross the mirror's gate bus. Both rows stay pending with their figures.
+The schematic misses the gain window at every corner, because Cf is centred with the 8.54 fF of `in` to `out` wiring that only the layout draws, so the schematic's Cf is about 17 fF. At the low-capacitor corners its 25 fC step then drives `out` into M3's and M4's headroom, which gives the clipped settling and static error. You judge the design on the extraction, and the schematic serves for operating points, margins and noise. Over the 16 corners after extraction settling runs from 86.4 to 144.8 ns, and the hot corners with low capacitors are the slow ones, because the larger output step there takes longer to slew.
+
+`make check` runs the nine planted faults in the same run, and all are caught (section Planted faults).
 
 ## Building and checking
 
@@ -156,6 +158,7 @@ The charge gain misses because Cf is not re-centred for the 2.78 fF of wiring. T
 | `make margins` | runs the operating point at the 14 corners and writes build/csa/margins.csv and build/csa/levels.csv |
 | `make build/gds/csa.gds` | draws the CSA's layout with cells/csa.tcl and writes its GDS and LEF |
 | `make extracted` | extracts the layout in Magic and merges its parallel fingers into build/extraction/csa_merged.spice |
+| `make wiring` | steps the extraction and the schematic at tt and writes the wiring that the sizing reads to build/wiring/csa_wiring.tcl |
 | `signoff sim signoff/csa.toml step` | the charge step on the merged extraction, and so every bench without `--schematic` |
 | `signoff sim signoff/csa.toml supply --schematic` | supply current and Rf at the 14 corners and on the 30 mismatch samples |
 | `signoff sim signoff/csa.toml startup --schematic` | the start-up bench at the 14 corners |
@@ -163,7 +166,7 @@ The charge gain misses because Cf is not re-centred for the 2.78 fF of wiring. T
 | `signoff sim signoff/csa.toml loop --schematic` | the loop probe at the 16 corners and on the 30 mismatch samples |
 | `signoff sim signoff/csa.toml noise --schematic` | the noise bench at the 16 corners and on the 30 mismatch samples |
 | `make trnoise` | the transient noise check at tt, which `make check` runs |
-| `make plots` | steps and probes the schematic at tt through signoff and draws doc/csa/step_tt.png with benches/step_plot.tcl and doc/csa/loop_tt.png with benches/loop_plot.tcl |
+| `make plots` | steps the merged extraction and probes the schematic at tt through signoff and draws doc/csa/step_tt.png with benches/step_plot.tcl and doc/csa/loop_tt.png with benches/loop_plot.tcl |
 
 A missing or garbled sizes file stops the netlist build with a message that names the value, and tests/csa_netlist.test holds that.
 
@@ -341,52 +344,34 @@ M1 is not the main source. At tt the mirror reference gives 78 % of the output n
 
 ngspice-45 seeds trnoise from its process id and ignores `.option seed` and `setseed`. The check therefore runs the transient with `unshare --user --map-root-user --pid --fork`, as the first process of its own process namespace, whose id is always 1, so every run draws the same sequence. A 1 ms run reads the RMS to about 2.4 % at one sigma. The fit leaves a weighted residual of 23 %, because the mirror reference's noise is filtered at the mirror's gate and falls faster than 1/f between about 100 kHz and 1 MHz. Through the shaper the fit gives 0.973 of the .noise RMS. tests/trnoise.test holds the window just inside and just past both limits, the sizing of each source against the shaper's closed-form integrals, the fit of a synthetic density within 1 %, and a resistor network whose sources, sized twice too large, fail the comparison.
 
-## Results on the schematic
+## Step results by corner
 
-Made by `signoff run signoff/csa.toml` in the clean clone's `bash .ci/run`. The rows and their worst figures follow.
+The worst figure of each row stands in section Results after extraction. The step bench on the merged extraction gave these figures at each corner in `signoff sim signoff/csa.toml step` on commit 9e47c4f, the same as its sign-off run.
 
-| Row | Limit | Worst | Where | Status |
+| Corner | Gain over 1, 10, 25 fC (mV/fC) | Static error over 1, 10, 25 fC (%) | settle_ns | cf_eff_ff |
 |---|---|---|---|---|
-| charge_gain | 32 to 48 mV/fC | 48.45 mV/fC, and 33.12 at the other end | ff_hot_3v0, ss_hot | missed at the seven low-capacitor corners |
-| settling | 150 ns | 137.6 ns | ss_cold_3v0_low | met |
-| static_error | 0.5 % | 0.184 % | ff_hot_3v6, 1 fC | met |
-| phase_margin | 60 degrees | 74.80 degrees | ss_cold | met |
-| enc | 200 e | 36.56 e | ss_hot | met |
-| charge_gain_mc | 32 to 48 mV/fC | 39.67 to 40.10 mV/fC | samples 19 and 1 | met |
-| settling_mc | 150 ns | 107.2 ns | sample 26 | met |
-| static_error_mc | 0.5 % | 0.110 % | sample 5, 25 fC | met |
-| phase_margin_mc | 60 degrees | 76.86 degrees | sample 16 | met |
-| enc_mc | 200 e | 33.93 e | sample 17 | met |
-| static_error_fine (stretch) | 0.1 % | 0.184 % | ff_hot_3v6 | missed at 32 of 48 values |
-| nonlinearity (stretch) | 1 % | 0.0125 % | ss_cold_3v0_low | met |
-| enc_low (stretch) | 150 e | 36.56 e | ss_hot | met |
+| tt | 39.13 to 39.24 | 0.123 to 0.133 | 109.1 | 25.53 |
+| tt_cold | 39.13 to 39.22 | 0.115 to 0.127 | 101.2 | 25.52 |
+| tt_hot | 39.11 to 39.26 | 0.138 to 0.163 | 120.7 | 25.53 |
+| ss_cold | 34.14 to 34.21 | 0.095 to 0.103 | 111.8 | 29.26 |
+| ss_hot | 34.13 to 34.24 | 0.116 to 0.127 | 144.2 | 29.27 |
+| ff_cold | 44.78 to 44.89 | 0.142 to 0.155 | 122.2 | 22.30 |
+| ff_hot | 44.76 to 44.93 | 0.167 to 0.212 | 142.9 | 22.30 |
+| sf_cold | 39.13 to 39.22 | 0.113 to 0.124 | 101.2 | 25.52 |
+| sf_hot | 39.12 to 39.27 | 0.133 to 0.143 | 120.3 | 25.53 |
+| fs_cold | 39.13 to 39.22 | 0.116 to 0.131 | 101.1 | 25.52 |
+| fs_hot | 39.10 to 39.22 | 0.148 to 0.216 | 121.2 | 25.53 |
+| ss_cold_3v0 | 34.14 to 34.21 | 0.096 to 0.106 | 86.4 | 29.26 |
+| ff_hot_3v0 | 44.76 to 44.93 | 0.175 to 0.212 | 144.8 | 22.30 |
+| ff_hot_3v6 | 44.76 to 44.93 | 0.164 to 0.217 | 141.9 | 22.30 |
+| ss_cold_3v0_low | 44.79 to 44.89 | 0.120 to 0.140 | 129.2 | 22.30 |
+| ss_hot_low | 44.78 to 44.94 | 0.144 to 0.157 | 138.8 | 22.30 |
 
-The gain over 48 mV/fC at the low-capacitor corners comes from the centring of Cf. The sizing centred it with 0.5 fF of `in` to `out` wiring that the schematic lacks. Cf is not re-centred on the schematic. It is re-centred on the extracted netlist once the layout exists, so charge_gain stays pending with its worst figure.
-
-| Corner | Gain at 1, 10, 25 fC (mV/fC) | Static error at 1, 10, 25 fC (%) | settle_ns | cf_eff_ff |
-|---|---|---|---|---|
-| tt | 39.90, 39.79, 39.78 | 0.099, 0.103, 0.104 | 101.6 | 25.11 |
-| tt_cold | 39.88, 39.79, 39.78 | 0.091, 0.094, 0.104 | 77.8 | 25.11 |
-| tt_hot | 39.93, 39.77, 39.77 | 0.131, 0.126, 0.115 | 118.8 | 25.11 |
-| ss_cold | 33.20, 33.14, 33.13 | 0.069, 0.073, 0.083 | 88.7 | 30.16 |
-| ss_hot | 33.24, 33.13, 33.12 | 0.098, 0.100, 0.093 | 112.4 | 30.16 |
-| ff_cold | 48.39, 48.28, 48.27 | 0.121, 0.125, 0.133 | 102.0 | 20.69 |
-| ff_hot | 48.45, 48.25, 48.26 | 0.180, 0.164, 0.147 | 115.3 | 20.69 |
-| sf_cold | 39.88, 39.79, 39.78 | 0.088, 0.093, 0.103 | 77.6 | 25.11 |
-| sf_hot | 39.94, 39.78, 39.78 | 0.112, 0.117, 0.110 | 119.3 | 25.11 |
-| fs_cold | 39.88, 39.79, 39.78 | 0.095, 0.098, 0.105 | 78.0 | 25.11 |
-| fs_hot | 39.90, 39.76, 39.76 | 0.176, 0.143, 0.123 | 118.0 | 25.12 |
-| ss_cold_3v0 | 33.20, 33.13, 33.13 | 0.071, 0.076, 0.088 | 88.1 | 30.16 |
-| ff_hot_3v0 | 48.45, 48.25, 48.25 | 0.181, 0.166, 0.154 | 117.7 | 20.69 |
-| ff_hot_3v6 | 48.45, 48.25, 48.26 | 0.184, 0.163, 0.144 | 114.5 | 20.69 |
-| ss_cold_3v0_low | 48.40, 48.29, 48.27 | 0.094, 0.107, 0.139 | 137.6 | 20.69 |
-| ss_hot_low | 48.45, 48.27, 48.27 | 0.131, 0.131, 0.124 | 113.7 | 20.69 |
-
-The last two corners are the crossings of design review finding S1, ss at -20 C and 3.0 V and ss at 85 C, both with low capacitors and resistors. signoff/csa.toml keeps them as corners, so every row runs there. ss_cold_3v0_low swings `out` from 1.90 V down to 0.69 V and settles slowest. No row misses at a corner or crossing for any cause but the schematic's missing wiring, so the sizing was not changed.
+The last two corners are the crossings of design review finding S1, ss at -20 C and 3.0 V and ss at 85 C, both with low capacitors and resistors. signoff/csa.toml keeps them as corners, so every row runs there.
 
 ![Charge step at tt](csa/step_tt.png)
 
-The plot shows the step at tt over its first 400 ns, made by `make plots`. The 25 fC output undershoots its final value by 0.102 % at 99 ns. That dip sets settle_ns, because it reaches just past the 0.1 % band. Where a corner or sample leaves the dip just inside the band, settle_ns falls to the first entry into the band, about 16 ns earlier. On mismatch sample 11 the dip reaches 0.10004 %. The post script there reads 100.0 ns and the deck's own meas of the band exit reads 83.6 ns, because the two fits differ by a fraction of a microvolt. After the dip a tail of 0.03 % decays over microseconds, and the line fit takes part of it as droop.
+The plot shows the step of the merged extraction at tt over its first 400 ns, made by `make plots`.
 
 ## Second calculations at tt
 
@@ -420,15 +405,16 @@ The hand ENC takes the white density 4kT gamma/gm with gamma = 2/3 and gm from t
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, after which `make` builds again what the patch touches: the schematic netlist and the merged extraction for a patch of the sizes, the layout and the merged extraction for a patch of cells/csa.tcl. The results are from `signoff run signoff/csa.toml` at commit 7578aa0, on the merged extraction, and the run at a6786c0 caught the same four. The three faults of the layout check were caught in `bash .ci/run` at commit c3882d9, with the other four.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, after which `make` builds again what the patch touches: the schematic netlist and the merged extraction for a patch of the sizes, the layout and the merged extraction for a patch of cells/csa.tcl. The results are from `signoff run signoff/csa.toml` in `bash .ci/run` on a clean clone of commit 9e47c4f, on the merged extraction, where the faults took 262 s.
 
 | Fault | Patch | Check | Result |
 |---|---|---|---|
-| half_cf | one Cf unit instead of two | spec:charge_gain | open. The row fails without the fault too, so signoff cannot count a catch. |
-| half_cf_mismatch | the same patch | spec:charge_gain_mc | caught, 66.37 to 67.13 mV/fC on the 30 samples |
-| short_input | M2 from 4 um to 0.5 um, the stacked pair at the kit's minimum L | spec:static_error | caught, 0.476 to 1.230 %, over 0.5 % at 43 of 48 values |
+| half_cf | one Cf unit instead of two | spec:charge_gain | caught, 53.71 to 66.40 mV/fC over the 48 values |
+| half_cf_mismatch | the same patch | spec:charge_gain_mc | caught, 59.66 to 60.11 mV/fC on the 30 samples |
+| short_input | M2 from 4 um to 0.5 um, the stacked pair at the kit's minimum L | spec:static_error | caught, 0.511 to 1.318 %, over 0.5 % at all 48 values |
 | open_cascode_bias_lvs | the stub from M3's gate bus to the vcn track left out | lvs | caught, the layout has 19 nets against the schematic's 18, with vcn split |
-| open_cascode_bias_gain | the same patch | checks/gain_check.tcl | caught, -0.99 mV/fC at tt |
+| open_cascode_bias_gain | the same patch | checks/gain_check.tcl | caught, a gain outside 32 to 48 mV/fC at tt |
+| vfb_beside_out | Mf drawn in the order s g d, its gate bus vfb beside its drain bus `out` | spec:settling | caught, 91.3 to 346.0 ns, over 150 ns at 6 of 16 corners |
 | no_guard_ring_n | the n-tap ring around M1, M2 and Mf left out | checks/layout_check.tcl | caught, the n-tap ring is open or missing |
 | no_guard_ring_p | the p-tap ring around their well left out | checks/layout_check.tcl | caught, the p-tap ring is open or missing |
 | missing_dummy | the left end dummy of every row of a mirror of odd-finger units left out | checks/layout_check.tcl | caught, the first row ends on its left in a unit |
@@ -445,10 +431,10 @@ tests/rshunt.test runs the operating point at tt with and without rshunt. Out mi
 
 ## What is not done yet
 
-The charge gain and the settling rows miss after extraction and stay pending, as section Layout says. The corner crossing study is not written beyond the two S1 crossings. The gm-C shaper, the Verilog-A model and the datasheet are not written yet.
+The stretch rows static_error_fine, 0.217 % against 0.1 %, and area, 39,430 um2 against 20,000 um2, are missed. The schematic alone misses the gain window, because 8.54 fF of Cf is the layout's `in` to `out` wiring (section Results after extraction). The corner crossing study is not written beyond the two S1 crossings. The gm-C shaper, the Verilog-A model and the datasheet are not written yet.
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit a6786c0, with an empty HOME and limited to two cores with taskset, took 10 min 30 s and ended with SIGNOFF OPEN and 857 passed, 12 failed (12 listed misses). Every bench ran on the merged extraction. The spec check took 162 s and the faults 185 s of it, and drc, lvs and pex about 10 s each. `make` alone took 43 s in another clean clone of the same commit on two cores. At commit 9f18de9, before the layout, the run took 7 min 5 s, with 119 s of spec check and 114 s of faults on the schematic. The transient noise check takes about a minute, most of it in its 1 ms transient.
+`bash .ci/run` on a clean clone of commit 9e47c4f, with an empty HOME and limited to two cores with taskset, took 12 min 2 s, and `signoff run` in it ended SIGNOFF PASS with every bench on the merged extraction. The spec check took 157 s and the faults 262 s of it, and drc, lvs and pex about 8 s each. One step run on the merged extraction at ss_cold_3v0 took 6.8 s on one core in `signoff sim` on the same commit. That run reported 912 passed and 13 failed, one of them merged-step, which was not yet listed as a miss and so failed the run. At commit a6786c0, before this layout, the run took 10 min 30 s.
 
 One step run takes 3.6 s on the schematic at tt in tests/step_csa.test. A scratch copy of the schematic netlist with every finger as its own device, 321 devices in all and without wiring, was written outside the repository to time the bench as the extracted netlist will run it (design review L3). At ss_cold_3v0 on one core it took 45.4 s against 3.4 s for the schematic. In a run of that copy at a reltol of 1e-4 with ngspice's timer between analyses, the 25 fC transient took 43 % of the analysis time, the five other transients 48 %, the staircase 7 % and the DC sweeps 2 %.

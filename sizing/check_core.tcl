@@ -25,7 +25,6 @@ namespace eval core {
     variable nfet sky130_fd_pr__nfet_g5v0d10v5
     variable mim sky130_fd_pr__cap_mim_m3_1
     variable devices {m1 pfet m2 pfet m3 nfet m4 nfet}
-    variable wiring_names {in_out in out load_source}
 }
 
 # Refuse a word where a number belongs
@@ -100,28 +99,8 @@ proc core::read_sizes {path} {
 }
 
 # Read the wiring file
-# Load it in a child interpreter like the sizes, and take each capacitance from fF to F.
 proc core::read_wiring {path} {
-    variable wiring_names
-    read_text $path wiring
-    set child [interp create]
-    try {
-        if {[catch {$child eval [list source $path]} message]} {
-            error "check_core: $path does not load: $message"
-        }
-        set wiring {}
-        foreach name $wiring_names {
-            if {![$child eval [list info exists csa_wiring::$name]]} {
-                error "check_core: $path defines no csa_wiring::$name"
-            }
-            set value [$child eval [list set csa_wiring::$name]]
-            positive $value "csa_wiring::$name in $path"
-            dict set wiring $name [expr {$value * 1e-15}]
-        }
-    } finally {
-        interp delete $child
-    }
-    return $wiring
+    return [grove::read_wiring $path check_core]
 }
 
 # Read one corner's row of the predictions

@@ -86,3 +86,34 @@ proc grove::spice_options {path} {
 proc grove::tt_header {options} {
     return [join [list [grove::model_cards tt] ".option $options" ".temp 27" ".param vdd=3.3"] \n]
 }
+
+# Read the wiring of the extracted layout
+# Load it in a child interpreter, so that its names stay apart from the script's, and take each capacitance from fF to F.
+proc grove::read_wiring {path who} {
+    if {![file readable $path]} {
+        error "$who: no wiring file at $path"
+    }
+    set child [interp create]
+    try {
+        if {[catch {$child eval [list source $path]} message]} {
+            error "$who: $path does not load: $message"
+        }
+        set wiring {}
+        foreach name {in_out in out load_source} {
+            if {![$child eval [list info exists csa_wiring::$name]]} {
+                error "$who: $path defines no csa_wiring::$name"
+            }
+            set value [$child eval [list set csa_wiring::$name]]
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "$who: csa_wiring::$name in $path is '$value', not a number"
+            }
+            if {$value <= 0} {
+                error "$who: csa_wiring::$name in $path is $value fF, not a positive capacitance"
+            }
+            dict set wiring $name [expr {$value * 1e-15}]
+        }
+    } finally {
+        interp delete $child
+    }
+    return $wiring
+}

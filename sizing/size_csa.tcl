@@ -46,7 +46,6 @@ namespace eval sizing {
     variable grid 0.005
 
     # Capacitances of the wiring file, in fF
-    variable wiring_names {in_out in out load_source}
 
     # Bias network, section CSA
     # A low-current stack sets the cascode reference, and a PMOS source follower drives vcp from it. Slewing pulls M1's drain down by about 0.3 V, which M2's gate capacitance couples into vcp. In flat decks of the same devices the stack alone recovered with a time constant near 115 ns, and the follower in about 60 ns.
@@ -201,35 +200,8 @@ proc sizing::linear_settling {unity pole band} {
 }
 
 # Read the wiring of the extracted layout
-# Load it in a child interpreter, so that its names stay apart from the script's, and take each capacitance from fF to F.
 proc sizing::read_wiring {path} {
-    variable wiring_names
-    if {![file readable $path]} {
-        error "sizing: no wiring file at $path"
-    }
-    set child [interp create]
-    try {
-        if {[catch {$child eval [list source $path]} message]} {
-            error "sizing: $path does not load: $message"
-        }
-        set wiring {}
-        foreach name $wiring_names {
-            if {![$child eval [list info exists csa_wiring::$name]]} {
-                error "sizing: $path defines no csa_wiring::$name"
-            }
-            set value [$child eval [list set csa_wiring::$name]]
-            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-                error "sizing: csa_wiring::$name in $path is '$value', not a number"
-            }
-            if {$value <= 0} {
-                error "sizing: csa_wiring::$name in $path is $value fF, not a positive capacitance"
-            }
-            dict set wiring $name [expr {$value * 1e-15}]
-        }
-    } finally {
-        interp delete $child
-    }
-    return $wiring
+    return [grove::read_wiring $path sizing]
 }
 
 # Feedback factor and total load of the loop

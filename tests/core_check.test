@@ -185,11 +185,11 @@ test wiring-read {the wiring is read in farads} -body {
     lmap name {in_out in out load_source} {format %.4g [expr {[dict get $wiring $name] * 1e15}]}
 } -result {8 30 45 260}
 test wiring-missing-file {a missing wiring file fails} -body {
-    refused {core::read_wiring [file join $cases nowhere_wiring.tcl]} "check_core: cannot read the wiring at *nowhere_wiring.tcl"
+    refused {core::read_wiring [file join $cases nowhere_wiring.tcl]} "check_core: no wiring file at *nowhere_wiring.tcl"
 } -result refused
 test wiring-garbled {a figure with a unit fails} -body {
     refused {core::read_wiring [file join $root tests cases core_wiring_garbled.tcl]} \
-        "check_core: csa_wiring::in in * '30fF' is not a number"
+        "check_core: csa_wiring::in in * is '30fF', not a number"
 } -result refused
 test wiring-missing-variable {a wiring file without M4's drain fails} -body {
     refused {core::read_wiring [file join $root tests cases core_wiring_missing.tcl]} \
@@ -197,11 +197,11 @@ test wiring-missing-variable {a wiring file without M4's drain fails} -body {
 } -result refused
 test wiring-negative {a negative capacitance fails} -body {
     refused {core::read_wiring [wiring_file negative_wiring.tcl 8.65 -27.90 45.26 265.62]} \
-        "check_core: csa_wiring::in in * '-27.90' is not positive"
+        "check_core: csa_wiring::in in * is -27.90 fF, not a positive capacitance"
 } -result refused
 test wiring-zero {a zero capacitance fails} -body {
     refused {core::read_wiring [wiring_file zero_wiring.tcl 8.65 27.90 45.26 0]} \
-        "check_core: csa_wiring::load_source in * '0' is not positive"
+        "check_core: csa_wiring::load_source in * is 0 fF, not a positive capacitance"
 } -result refused
 
 # Deck

@@ -151,4 +151,4 @@ The charge step of the drawn schematic and the CSA's cells drawn with the librar
      - The bare cells already exceed the 0.02 mm2 stretch area.
      - low
      - A gate-capacitor row for the bypass capacitors, and the area printed by signoff.
-     - Partly built. The CSA's layout draws its bypass capacitors as gate-capacitor rows, 4645.5 um2 against 5975.4 um2 as transistors (tests/gatecap_magic.test), and tc_gatecap passes signoff's checks. The CSA still takes 38,116 um2, against the 20,000 um2 of the stretch row, which stays missed.
+     - Partly built. The CSA's layout draws its bypass capacitors as gate-capacitor rows, 4645.5 um2 against 5975.4 um2 as transistors (tests/gatecap_magic.test), and tc_gatecap passes signoff's checks. The CSA takes 39,430 um2 in `bash .ci/run` at commit 9e47c4f, against the 20,000 um2 of the stretch row, which stays missed.

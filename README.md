@@ -123,7 +123,7 @@ Each dummy has both plates on `bottom`, so the LVS drops it as a shorted device.
 |---|---|---|
 | tc_ring_p | NMOS, 2 fingers of 2/1 um, in a p-tap ring | d g s vss |
 | tc_ring_n | PMOS, 2 fingers of 2/1 um, in an n-tap ring, inside a p-tap ring | d g s vdd vss |
-| tc_mirror_n | NMOS mirror of units {5 20 4 2}, the load mirror's pattern in small, one 4/8 um finger a unit, in 3 rows with the load mirror's bus order {ref out2 out3 out1}, in a p-tap ring | ref out1 out2 out3 vss |
+| tc_mirror_n | NMOS mirror of units {5 20 4 2}, the load mirror's pattern in small, one 4/8 um finger a unit, in 3 rows with the load mirror's bus order {ref out2 out3 vss out1} and its vss shield bus, in a p-tap ring | ref out1 out2 out3 vss |
 | tc_mirror_p | PMOS mirror of units {2 4 2}, units of 2 fingers of 2/2 um, in 2 rows, in an n-tap ring inside a p-tap ring | ref out1 out2 vdd vss |
 | tc_diffpair | NMOS pair, 2 units each of 2 fingers of 2/1 um, in a p-tap ring | ga gb da db s vss |
 | tc_cascode | PMOS cascode, 2 units of 4 fingers of 5 um, L 0.5 um and Lc 1.5 um, source tied to an n-tap ring inside a p-tap ring | g m gc d vdd vss |

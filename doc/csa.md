@@ -63,18 +63,19 @@ cells/csa.tcl draws each device below with the bus order and the well that the t
 
 The orders keep `out` and M4's drain away from the nodes that recover slowly, ibias, vfb, vcp and the shift node. Charge that the output's swing puts on one of them comes back as a tail on `out`. In scratch runs of earlier merged extractions outside the repository, 1.94 fF between `out` and vfb alone took settle_ns at tt from 133 to 316 ns, and turning the couplings of M4's drain to the shift node and to ibias into capacitance to vss, as a shield does, took ss_cold_3v0_low from 296 to 112 ns. A bus order in the mirror may name the rail's net once, vss here, and the mirror then draws a shield bus there that joins the rail on the rail's riser.
 
-tests/buses_magic.test draws each device of the table's first three rows in both orders and extracts them in Magic. Its run in `bash .ci/run` on a clean clone of commit b36e8b7 gave these couplings.
+tests/buses_magic.test draws library orders in Magic and extracts them. Its run in `bash .ci/run` on a clean clone of commit 9e47c4f gave these couplings. The test's transistor and mirror cases keep the orders that the layout used before, because they check the library's orders, not the CSA's choice.
 
-| Device | Buses | Default order | Order of the table |
+| Device | Buses | One order | Another order |
 |---|---|---|---|
-| Mf, 0.42/4 um | s to d | 1.334 fF | 0.044 fF |
-| M3, 13 fingers of 4/2 um | d to s | 4.067 fF | 0.935 fF |
-| Load mirror, 107 units of 4/8 um in 3 rows | ref to out1 | 116.274 fF | 29.107 fF |
-| Load mirror, 107 units of 4/8 um in 3 rows | out1 to out2, and out1 to out3 | | 3.664 fF and 89.946 fF |
+| M1 and M2, 10 fingers of 4/0.5 and 4/4 um | g to gc | 6.667 fF in g gc m d | 2.180 fF in g d m gc |
+| Mf, 0.42/4 um | s to d | 1.334 fF in g s d | 0.044 fF in s g d |
+| M3, 13 fingers of 4/2 um | d to s | 4.067 fF in g s d | 0.935 fF in d g s |
+| Load mirror, 107 units of 4/8 um in 3 rows | ref to out1 | 116.274 fF in ref out1 out2 out3 | 29.107 fF in ref out2 out3 out1 |
+| Load mirror, 107 units of 4/8 um in 3 rows | out1 to out3 | 89.946 fF in ref out2 out3 out1 | 4.966 fF in ref out2 out3 vss out1 |
 
 tests/gatecap_magic.test draws the three bypass capacitors in 2 gate-capacitor rows each and as single transistors. In the same run they take 4645.5 um2 as rows against 5975.4 um2 as transistors, 22.3 % less.
 
-The mirror keeps 29 fF between ref and out1 in any order, because every drain strip of M4 crosses the gate bus on its way up when the gate bus lies nearest the devices, and the gate strips cross out1 when out1 lies nearest. The order also leaves out1 beside out3 rather than out2. out2 feeds the level shift, whose node drives the follower and so M2's gate, while a disturbance of vfb on out3 moves only Mf's picoamperes.
+The mirror keeps 29 fF between ref and out1 in any order, because every drain strip of M4 crosses the gate bus on its way up when the gate bus lies nearest the devices, and the gate strips cross out1 when out1 lies nearest. That coupling is why vcn takes 66 bypass fingers (section Results after extraction). The shield bus between out3 and out1 puts out1's neighbour coupling on vss, so M4's drain reaches neither vfb nor the shift node through the mirror's buses.
 
 ## Layout
 

@@ -75,7 +75,7 @@ tests/buses_magic.test draws library orders in Magic and extracts them. Its run 
 
 tests/gatecap_magic.test draws the three bypass capacitors in 2 gate-capacitor rows each and as single transistors. In the same run they take 4645.5 um2 as rows against 5975.4 um2 as transistors, 22.3 % less.
 
-The mirror keeps 29 fF between ref and out1 in any order, because every drain strip of M4 crosses the gate bus on its way up when the gate bus lies nearest the devices, and the gate strips cross out1 when out1 lies nearest. That coupling is why vcn takes 66 bypass fingers (section Results after extraction). The shield bus between out3 and out1 puts out1's neighbour coupling on vss, so M4's drain reaches neither vfb nor the shift node through the mirror's buses.
+The mirror keeps 29 fF between ref and out1 in any order, because every drain strip of M4 crosses the gate bus on its way up when the gate bus lies nearest the devices, and the gate strips cross out1 when out1 lies nearest. That coupling is why vcn takes 66 bypass fingers rather than 44, which left the cold low-capacitor corners at 268 to 296 ns in scratch runs of the extraction. The shield bus between out3 and out1 puts out1's neighbour coupling on vss, so M4's drain reaches neither vfb nor the shift node through the mirror's buses.
 
 ## Layout
 

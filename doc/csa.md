@@ -1,6 +1,6 @@
 # The CSA schematic
 
-The charge-sensitive amplifier is a PMOS common-source input M1 with its cascode M2, loaded by an NMOS cascode M3 on the mirror output M4, with the MIM array Cf and the subthreshold PMOS Mf from `in` to `out`. A positive charge into `in` moves `out` down by Q/Cf. xschem/csa.sch draws it from the library's symbols alone, and every size and unit count comes from design/csa_sizes.tcl, which sizing/size_csa.tcl writes (see the sizing guide). The only ideal elements are in the benches.
+The charge-sensitive amplifier is a PMOS common-source input M1 with its cascode M2, loaded by an NMOS cascode M3 on the mirror output M4, with the MIM array Cf and the subthreshold PMOS Mf from `in` to `out`. A positive charge into `in` moves `out` down by Q/Cf. The block is meant for a positive charge only. A negative charge moves `out` up, where Mf conducts and takes a large charge away at once. xschem/csa.sch draws it from the library's symbols alone, and every size and unit count comes from design/csa_sizes.tcl, which sizing/size_csa.tcl writes (see the sizing guide). The only ideal elements are in the benches.
 
 The figures on this page come from `bash .ci/run` on clean clones limited to two cores, the charge step's from commit 2ee6c6a and the loop, noise and run-time figures from commit 9f18de9, unless a table names another run. The run at 9f18de9 gave the same step figures. The commands that made them are named with each table. The figures of the sections before Layout are of the schematic, and section Layout gives those of the extracted layout.
 
@@ -10,13 +10,13 @@ The figures on this page come from `bash .ci/run` on clean clones limited to two
 |---|---|---|
 | vdd | supply | 3.3 V, 3.0 to 3.6 V |
 | vss | supply | ground and substrate |
-| ibias | input | 0.5 uA sunk into the block from a source to vdd |
-| in | input | detector node, 100 fF outside the block |
+| ibias | input | 0.5 uA sunk into the block from a source to vdd, the value at which the rows are met |
+| in | input | detector node, 100 fF outside the block, for a positive charge and no DC leakage |
 | out | output | charge output, 250 fF outside the block |
 
 ## The circuit
 
-One NMOS mirror on `ibias` gives every current of the block. Its units are one 4/8 um finger of 0.1 uA each, 5 in the reference, 100 for M4, 2 for the cascode reference stack and 1 for the replica. The other bias currents are PMOS copies of the reference stack's current.
+One NMOS mirror on `ibias` gives every current of the block, so every current scales with the reference. Settling therefore fails the 150 ns row at ff_hot_3v0 and ss_hot with the reference 10 % low, and the supply current fails 12 uA with it 5 % high. The mirror's units are one 4/8 um finger of 0.1 uA each, 5 in the reference, 100 for M4, 2 for the cascode reference stack and 1 for the replica. The other bias currents are PMOS copies of the reference stack's current.
 
 The cascode gate vcp comes from a stack of 0.2 uA, a triode top on a copy of M2 at M2's current per square, which sets the stack's lower node vcp_reference about one M1 drain drop below where M2's gate belongs. A PMOS level shift under it and a PMOS source follower of three times its size and current put vcp at the same level with a low impedance. Both have their body on their source. While the input slews, M1 turns off, its drain falls by about 0.3 V and M2's gate capacitance pulls vcp down with it. Each millivolt left on vcp moves the output by about 0.65 mV through M1's drain, so vcp must return within the settling time. In flat ngspice decks of the same devices, kept outside the repository, the stack alone recovered with a time constant near 115 ns, and the follower brings vcp back within about 60 ns of the charge.
 
@@ -24,7 +24,7 @@ The cascode gate vcn comes from a 0.2 uA PMOS copy of the reference stack into a
 
 vcn, vcp_reference and the follower's gate `shift` each have a PMOS gate capacitance to vdd, 44 and twice 22 fingers of 4/8 um. Tying them to vdd rather than vss makes vcn rise with the supply, so M3 conducts during the ramp and the output starts from above its quiescent level.
 
-The replica sets Mf's gate vfb. A copy of M1 of 5 fingers at 0.1 uA runs at a fiftieth of M1's density, so it sits about 0.2 V above `in`. Below it, 50 copies of Mf at 2 nA each set vfb. Mf then runs with that 0.2 V less on its gate than its copies and carries a few picoamperes, which gives Rf of several gigaohms. Every replica body and Mf's body are on vdd.
+The replica sets Mf's gate vfb. A copy of M1 of 5 fingers at 0.1 uA runs at a fiftieth of M1's density, so it sits about 0.2 V above `in`. Below it, 50 copies of Mf at 2 nA each set vfb. Mf then runs with that 0.2 V less on its gate than its copies and carries a few picoamperes, which gives Rf of several gigaohms. Mf can sink no more than those few picoamperes, so the detector's DC leakage must stay well below them, and after a full-scale charge `out` needs milliseconds to return. The rows hold for a single charge from the quiescent level with no leakage. Every replica body and Mf's body are on vdd.
 
 ## Devices
 
